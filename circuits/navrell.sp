@@ -1,0 +1,53 @@
+* Navrell top
+.subckt navrell inp inn outp outn iref code3 code2 code1 code0 sense_en det_rst hold strobe beat vdd vss
+
+* input DC blocks
+* 5.4 pF, 12 ohm at 2.44 GHz, absorbed into the input resonance
+XCinp inp lgp cap_cmim w=60u l=60u
+XCinn inn lgn cap_cmim w=60u l=60u
+
+* gate coils
+* 5.8 nH, under the plan's 6 nH. With Ls, the DC blocks and the gate-source MIM it puts the
+* input resonance at 2.37 GHz at typ, below the band (design review, finding 5); the input is
+* 28 ohm a side at 2.44 GHz (calibrate bench at typ, code 5, clean-clone CI run of 3970dec).
+XLgp lgp gp coil l_coil=5.8n
+XLgn lgn gn coil l_coil=5.8n
+
+* source coils
+* 0.55 nH: omega_T * Ls and the coils' loss at Q 6 make up the 28 ohm above, which keeps
+* S11 at -10.5 dB at typ (same run)
+XLsp sp tail coil l_coil=0.55n
+XLsn sn tail coil l_coil=0.55n
+
+* load coils
+* 4.5 nH resonates the 0.95 pF a side of the design script's tank at f_cal
+XLdp outp vdd coil l_coil=4.5n
+XLdn outn vdd coil l_coil=4.5n
+
+* tank trim
+* 0.14 pF with the bank's own fixed part puts the tank, seen as the peak of the differential
+* output impedance in receive mode, at 2.641 GHz at code 0 and 2.283 GHz at code 15 at typ
+* (the calibrate bench's receive deck run outside CI at those codes, commit 3970dec). The slow
+* corners calibrate to code 0, the top of the range, so the drawn core's extra capacitance
+* there can no longer be trimmed out; the trim is to be refitted after extraction.
+XCtp outp vss cap_cmim w=9.6u l=9.6u
+XCtn outn vss cap_cmim w=9.6u l=9.6u
+
+* blocks
+xpair gp gn sp sn outp outn vg vdd vss lna_pair
+xtail iref tail vg vbn vdd vss tail_mirror
+xbank outp outn code3 code2 code1 code0 vdd vss cap_bank
+xdetector outp outn sense_en det_rst hold det held vbn vdd vss peak_detector
+xcomparator det held strobe sense_en beat vbn vdd vss strongarm
+
+* wire loads
+* input and output routes between the blocks and the coils
+XCw1 lgp vss cparasitic c=15f
+XCw2 lgn vss cparasitic c=15f
+XCw3 outp vss cparasitic c=20f
+XCw4 outn vss cparasitic c=20f
+XCw5 tail vss cparasitic c=15f
+XCw6 vbn vss cparasitic c=10f
+XCw7 det vss cparasitic c=5f
+XCw8 held vss cparasitic c=5f
+.ends navrell

@@ -1,0 +1,143 @@
+Design notes
+============
+
+Each note records a failure met while designing, its cause and its fix.
+
+Figures of the circuit as it stands name the clean-clone CI run of commit 3970dec, or a run
+outside CI at a named commit. The other figures, of versions that were tried and replaced,
+come from ``signoff sim`` runs of one bench at one corner made while designing, on the
+circuit of that moment. Those versions were not committed, so those runs cannot be repeated
+from the repository.
+
+Logic advanced twice a clock in d_cosim
+---------------------------------------
+
+The first calibration transient stepped the search twice per clock. The adc_bridge
+between the bench clock and the logic had ``in_low`` and ``in_high`` apart, so every
+rising edge passed through an unknown state, and Verilog counts both 0 to X and X to 1
+as a posedge. Every bridge into the logic now has a single threshold at vdd/2.
+
+Tail bypass made the common mode unstable
+-----------------------------------------
+
+A 3.75 pF MIM from the tail node to vss was meant to hold the tail at AC ground in
+common mode. The stability bench showed the opposite: |Scc11| rose above 1 from 0.28
+to 2.5 GHz and the common-mode mu fell to -1.6 at typ. A capacitive source impedance
+under a transconductor gives a negative input resistance (Re Zin = Re Zs + gm Im Zs /
+(omega Cgs)), and the bypass made the tail capacitive over that whole range. A series
+resistor of 15 or 30 ohm with a large MIM did not cure it. Without the bypass, the
+common-mode mu is at least 1.0047 at every corner (slow_cold, clean-clone CI run of commit
+3970dec), so the bypass was removed.
+
+Calibration transient ran four times too long
+---------------------------------------------
+
+The first whole-circuit transient at typ ran past 20 CPU-minutes. A 100 ns slice of
+the same deck took 26,047 timepoints with 7,151 rejected, an average step of 3.8 ps
+against the 16 ps ceiling. Without the tone the slice needed 6,647 timepoints, so the
+rejections came from the truncation-error control of gear integration on the RF
+waveform; trtol and itl4 made no difference. Trapezoidal integration at reltol 1e-3
+runs the slice at the 16 ps ceiling with 131 rejections, and the detector level after
+100 ns moves 1.4 mV against the gear run at reltol 1e-4. The calibrate transient now
+sets ``method=trap reltol=1e-3`` in its own deck. One whole run at typ then took 363
+CPU-seconds with the first blocks, and 247 CPU-seconds at commit e5a6729 with the
+transient cut to 1.72 us. Both are above the 3.5 CPU-minute budget of the plan.
+
+Detector saturated at the typical peak level
+--------------------------------------------
+
+The first detector was sized for a tone of 0.05 to 0.18 V a side, the range of an LNA
+with 21 to 23 dB of gain. The LNA as built gives about 25 dB at typ, so the tone near
+the bank's peak reaches 0.22 V a side, and the detector slope there fell to 19 mV per
+dB against 36 at 0.10 V: its second stage limits. Swept at typ, the slope stayed at
+or above 25 mV/dB only from 0.055 to 0.185 V. The input coupling capacitors were cut
+from 81 fF to 15 fF, so that with the 15 fF gate node they pass 0.48 of the tone
+instead of 0.84, which moves the window up by about 4.8 dB. The slope is then 33 mV/dB
+at 0.24 V and 26 mV/dB at 0.09 V at typ, and the input load falls from about 12 fF to
+9 fF a side.
+
+Hold switch left an 8 mV pedestal on C_hold
+-------------------------------------------
+
+The first calibration transient with the real detector showed held 8 mV below the mean of
+det after every fall of hold. The detector bench had not shown it, because it measured held
+before hold fell. The switch was a 40 um nMOS beside a 24 um pMOS, and about half of its
+channel charge went to the floating C_hold when it opened, while det was driven back to its
+level by the rectifier. A 4 um and 8 um switch cut the pedestal to 0.5 mV but left C_hold
+17 mV short of det at slow_cold, where both halves are near threshold at 0.55 V. The switch
+is now 24 um of each type with dummies of 0.45 of its width on the held side, switched by
+the inverted phase, and the bench measures held 2 ns after hold falls. Dummies of exactly
+half the width overcorrected by 0.6 mV, because the driven det side takes more than half of
+the charge.
+
+Comparator did not recover from the detector reset
+--------------------------------------------------
+
+With the real detector driving the comparator, beat stayed low even with det 9 mV above held
+at the strobe, against a built-in threshold of 3 mV. In every code det_rst pulls det down by
+about 0.3 V in clock 2, which saturates both preamplifier stages, and 20 ns later at the
+strobe the first stage, with 26 kohm loads on the 40 um by 1 um gates of the second, had not
+recovered. The comparator's own bench swept det slowly and never reset it, so every
+comparator row passed. In the calibration at typ the search stopped with det 9.5 mV above
+held, and the peak landed 40 MHz above f_cal.
+
+Bank bias resistors loaded the small bits
+-----------------------------------------
+
+The first bank (commit 26545c8) held an off bit's bottom plates at vdd through rppd
+resistors of 11 to 30 kohm. Each resistor put about 3 fF of its own capacitance on the node, so bits 0 and 1
+kept 0.19 to 0.22 and 0.13 to 0.15 of their capacitance when off, against a budget of 0.10,
+and their loss cut the Q of the off path to about 3. Minimum pMOS pull-ups were tried next
+and were worse, because a 10 kohm device gives an off ratio of 0.21 at typ and 0.36 at
+fast_cold. Each bit is now fed through two minimum diode-connected pMOS devices from a
+switched feed, which carry the leakage in subthreshold but add only about 1 nS and 0.27 fF a
+node, and minimum nMOS pull-downs hold the nodes at vss when the bit is on. Every bit now
+meets the off ratio at every corner, and the tank Q at typ rose from 4.62 to 4.82. The
+bank_tank bench at typ, run outside CI on commit 26545c8, gives off ratios of 0.202 and
+0.142 for bits 0 and 1 and a tank Q of 4.62; the clean-clone CI run of commit 3970dec gives
+0.0967 worst (fast_cold) and 4.82.
+
+The on-state Q of the switches stays below the budget of 30 at typ and at the slow
+corners. Both the Q and the off ratio scale with the switch width, so the ratio of Q at
+slow_hot to the off ratio at fast_cold is fixed by the device, and meeting both budgets
+needs about 300. The best sg13_lv finger width reaches 259 even with ideal bias and no wire
+load. Sizing for Q (switches of 35.6, 18.1, 10 and 5.05 um) gave Q of 28.7 to 30.2 at
+slow_hot and off ratios of 0.108 to 0.157 at fast_cold. The bank is sized for the off
+ratio, because a switch Q of 13.8 to 22.6 (slow_hot to typ, clean-clone CI run of commit 3970dec)
+costs the tank about 1% of its Q.
+
+An off bit's nodes rise slowly after the bit turns off, to 0.53 V at slow_cold and 0.97 V
+at fast_cold about 100 ns later. During the search this leaves the off ratio about 0.005
+higher than in steady state, which shifts the tank by 1 to 2 MHz against steps of 20 to
+28 MHz.
+
+The preamplifier was made faster: the pMOS tail and steering went from 32 to 64 uA, the
+stage-1 loads from 26 to 13 kohm, the stage-2 input devices from 40 um by 1 um to 8 um by
+1 um with twice the tail current and half the load, and the 72 um2 fold diodes were cut to
+16 um2. The deepest cause was the nMOS tail, which lost its current while det sat at the
+reset level, so the injected shift current drove its node to 1.19 V. A standing 8 uA into
+the steering node now keeps the nMOS tail conducting through the reset. A new bench,
+comparator_recovery, resets det to 0.25 V in clock 2 of every code, as the search does.
+On the first comparator (this bench run outside CI on commit 26545c8, at typ) beat rose at
+9.0 mV with held at 0.30 V, and with held at 0.60 V it never rose within the bench's 24 mV
+sweep. The comparator now decides at 3.8 and 4.7 mV at typ at those levels (clean-clone CI
+run of commit 3970dec). Faster versions met the 2 to 4 mV window at every level but
+raised the offset sigma to 1.0 to 1.2 mV.
+
+Detector bias started too slowly for code 0
+-------------------------------------------
+
+At the slow corners the search kept code 0 because held, taken at the end of clock 5 of
+code 0, lay 11 mV above the det level that the comparator had seen at the strobe. The
+detector's bias nodes are grounded while sense_en is low and were charged by 10 uA
+branches into 150 fF filter MIMs and the gate-resistor ladders, so 80 ns after sense_en
+rose det was still 22 mV short at slow_hot. The pair, second-stage and clamp branches now
+run at 20 uA with 38 fF MIMs, and the bias nodes settle within about 50 ns of sense_en. At
+slow_hot det is then 2 mV short 80 ns after sense_en instead of 22 mV.
+
+The code-0 hold is still the weak step. C_hold starts at the reset level, so in clock 5
+det shares about 0.1 V with C_hold and the comparator inputs, and by the end of the clock
+it is still about 1.6 mV below the level seen at the strobe. The threshold between code 0
+and code 1 is therefore about 1.9 mV instead of the comparator's 3.2 mV, which the
+detector_threshold bench shows (1.92 mV at typ, clean-clone CI run of commit 3970dec). A 100 uA bleed did not change it, because the follower
+gates recover through the clamps rather than through the bleed.

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The design review of the plan lists seven findings, each with the case that fails. Every
+fix went into the plan before the first circuit, and no limit of the specification was
+eased. A second review of the plan added two cases (R2-1 and R2-2), which were taken up
+with the first whole-circuit build. The last column names the rows and runs that cover
+each finding in this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A follower rectifier rises only 64 to 80 mV for the -25 dBm tone at slow_hot,
+       so with an 8 mV threshold the search stops 118 to 131 MHz from the peak.
+     - Blocks peak_error
+     - The detector has a gain stage and a slope budget of 25 mV per dB of tone at
+       every corner, 30 mV at typ.
+     - Rows ``detector_slope`` (every corner) and ``detector_slope_typ``, with the
+       settling, droop, input-load and level rows of the detector bench.
+   * - 2
+     - Comparator kickback of 23 to 30 mV lands on the unequal, floating C_det and
+       C_hold, far above the threshold, so the search stops at code 0 or 15.
+     - Blocks peak_error
+     - A static preamplifier with equal input capacitance ahead of the StrongARM,
+       and C_det and C_hold as matched MIMs, so kick and pedestal are common mode.
+     - Row ``comparator_threshold`` on the comparator alone, and rows
+       ``detector_threshold`` and ``detector_threshold_order``, where the real
+       detector with C_det and C_hold drives the comparator at typ.
+   * - 3
+     - Three sigma of offset plus pedestal, droop and kickback exceeded e0, so the
+       threshold window reached -0.4 mV and a sample slid one code past the peak.
+     - Risks peak_error_mismatch
+     - Offset sigma at most 0.7 mV, e0 of 3 mV, residual at most 0.8 mV including
+       the clock-5 settling, so e stays within 0.1 to 5.9 mV.
+     - Rows ``comparator_offset`` and ``comparator_offset_high`` (30 samples), row
+       peak_error_mismatch (16 samples), row ``detector_threshold``, the detector's
+       settling and droop rows, and the held minus det record in the calibrate log.
+       The hold switch's pedestal at the slow corners and the code-0 hold keep two of
+       these rows on the pending list.
+   * - 4
+     - C_hold had no defined level before code 0, so a held level above the code-0
+       level would keep code 0, 170 MHz off at typ.
+     - Risks peak_error
+     - One preset clock with sense_en, det_rst and hold all high sets both
+       capacitors to the reset level.
+     - The calibrate log's held minus det record, and row ``detector_reset_margin``
+       (reset level below the lowest compared det level). The logic bench is not
+       built yet.
+   * - 5
+     - With a fixed coil resistance the gain peak lies above the tuned point, with
+       the same sign as the search's upward bias.
+     - Risks peak_error at fast_cold
+     - The input resonance is placed below f_cal, so the calibrated gain peak sits
+       below f_cal at typ.
+     - Row peak_error at every corner, which also prints the signed offset. With an
+       18 um gate-source MIM the first build left the peak 58 MHz above f_cal at typ
+       (calibrate at typ, code 4, run outside CI on commit 26545c8).
+       A 20 um MIM puts the input resonance below the band, and the calibrated peak
+       then sat at f_cal at typ and 5 to 37 MHz above it at the other corners
+       (``signoff run`` of commit e5a6729). The plan's placement about 30 MHz below
+       f_cal at typ is not reached; it stands as ``peak_offset_typ`` in the pending list.
+   * - 6
+     - An 8 nH Lg at Q 6 and 19 dB of gain left the noise figure at 3.8 to 4.8 dB at
+       slow_hot before extraction.
+     - Risks nf_band
+     - Lg at most 6 nH, gain 21 to 23 dB at typ, noise kept in noise factor.
+     - Row nf_band at every corner, from .noise in the calibrate bench. The first
+       whole schematic gave 3.80 dB worst in band at slow_hot (``signoff sim``
+       calibrate at slow_hot, code 0, run of 2026-12-24 at commit 26545c8).
+   * - 7
+     - 32 calibration transients of 5 CPU-minutes each exceeded the CI time on two
+       cores.
+     - Risks the CI time limit
+     - At most 3.5 CPU-minutes a calibration run and no planted fault on the
+       calibrate bench.
+     - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 247
+       CPU-seconds at typ (``signoff run`` of commit e5a6729), listed as
+       ``calibrate_cpu_budget`` in the pending list.
+   * - R2-1
+     - The tail capacitance gives a negative common-mode input resistance near
+       4 GHz, which the differential mu cannot see.
+     - Risks oscillation with a grounded-centre-tap balun
+     - Fixed. The suggested bypass of the tail node was tried first and made the
+       case worse: a 3.75 pF MIM made the tail capacitive from 0.28 to 2.5 GHz and the
+       common-mode mu fell to -1.6 (design notes, "Tail bypass made the common mode
+       unstable"). The tail is left with its own capacitance only, and the new
+       common-mode row shows mu above 1 at every corner.
+     - Row ``stability_cm``: mu of the common-mode two-port from the same 4-port run
+       (Scc at 50 ohm, 0.1 to 20 GHz, codes 0 and 15). A common-mode mu above 1 means
+       the two-port is stable for every passive common-mode source and load, which
+       takes in the grounded centre tap with a few nH of wiring.
+   * - R2-2
+     - The search runs once when rst_n rises, whether or not the tone is present.
+       With no tone code 0 is kept, at least 170 MHz off.
+     - Wrong code in the field
+     - Fixed in the user guide: the README's Calibration section states that rst_n
+       must be released only after vdd, iref, clk and the tone have settled. The
+       minimum time is not stated yet, because the supply-ramp start-up run is
+       pending. No start input was added.
+     - The README's Calibration section. No bench runs the search without the tone.

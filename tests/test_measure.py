@@ -1,0 +1,125 @@
+"""Measurement known-answer tests"""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from navrell import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(deck, folder):
+    copy = folder / deck
+    shutil.copy(CASES / deck, copy)
+    done = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def excitation(table):
+    return (measure.column(table, "v(inp)"), measure.column(table, "v(inn)"),
+            -measure.column(table, "i(vtp)"), -measure.column(table, "i(vtn)"))
+
+
+def test_matched_resistor_has_no_reflection(tmp_path):
+    print("simulating a matched 100 ohm differential resistor")
+    simulate("matched_resistor.sp", tmp_path)
+    names = ["v(inp)", "v(inn)", "i(vtp)", "i(vtn)"]
+    first = measure.read_table(tmp_path / "side_p.txt", names)
+    second = measure.read_table(tmp_path / "side_n.txt", names)
+    s11 = measure.sdd11_db(excitation(first), excitation(second))
+    assert measure.worst(s11, "max") < -30
+
+
+def test_mismatched_resistor_reflects(tmp_path):
+    print("checking that 200 ohm across the pair gives Sdd11 = 20 log(1/3)")
+    deck = (CASES / "matched_resistor.sp").read_text().replace("rload inp inn 100", "rload inp inn 200")
+    (tmp_path / "double.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "double.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=120)
+    names = ["v(inp)", "v(inn)", "i(vtp)", "i(vtn)"]
+    first = measure.read_table(tmp_path / "side_p.txt", names)
+    second = measure.read_table(tmp_path / "side_n.txt", names)
+    s11 = measure.sdd11_db(excitation(first), excitation(second))
+    assert np.allclose(s11, 20 * math.log10(1 / 3), atol=0.01)
+
+
+def test_attenuator_noise_figure_is_its_loss(tmp_path):
+    print("simulating a differential 3 dB attenuator at 290 K")
+    simulate("attenuator_3db.sp", tmp_path)
+    first = measure.read_table(tmp_path / "side_p.txt", ["v(outp)", "v(outn)"])
+    second = measure.read_table(tmp_path / "side_n.txt", ["v(outp)", "v(outn)"])
+    noise = measure.read_table(tmp_path / "noise.txt", ["onoise_spectrum"])
+    transfer_p = measure.column(first, "v(outp)") - measure.column(first, "v(outn)")
+    transfer_n = measure.column(second, "v(outp)") - measure.column(second, "v(outn)")
+    nf = measure.noise_figure_db(np.abs(measure.column(noise, "onoise_spectrum")), transfer_p, transfer_n, 50)
+    assert np.all(np.abs(nf - 3.0) < 0.1)
+
+
+def test_noise_below_the_source_share_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_figure_db(np.array([1e-9]), np.array([1.0]), np.array([1.0]), 50)
+
+
+def test_peak_found_at_its_frequency():
+    frequency = np.arange(2.2e9, 2.7e9 + 1, 1e6)
+    for centre in (2.437e9, 2.611e9):
+        response = 1 / np.abs(1 + 2j * 5 * (frequency - centre) / centre)
+        assert measure.peak_frequency(frequency, response) == pytest.approx(centre, abs=1)
+
+
+def test_peak_at_the_grid_edge_fails():
+    frequency = np.arange(2.2e9, 2.7e9 + 1, 1e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_frequency(frequency, frequency)
+
+
+def test_worst_ignores_order():
+    for values in ([-12.0, -8.5, -10.0], [-8.5, -10.0, -12.0], [-10.0, -12.0, -8.5]):
+        assert measure.worst(values, "max") == -8.5
+        assert measure.worst(values, "min") == -12.0
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+def test_tone_gain_known_ratio_and_sign():
+    frequency = 2.44e9
+    time_axis = np.linspace(0, 40 / frequency, 20001)
+    stimulus = 0.0251 * np.sin(2 * math.pi * frequency * time_axis)
+    for ratio, expected in ((10, 20.0), (-10, 20.0), (20, 26.0206)):
+        gain = measure.tone_gain_db(time_axis, ratio * stimulus + 0.3, stimulus, frequency)
+        assert gain == pytest.approx(expected, abs=0.01)
+
+
+def test_tone_gain_needs_enough_cycles():
+    time_axis = np.linspace(0, 5e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_gain_db(time_axis, np.sin(time_axis), np.cos(time_axis), 2.44e9)
+
+
+def test_mu_of_a_matched_attenuator():
+    zero, half = np.array([0j]), np.array([0.5 + 0j])
+    assert measure.edwards_sinsky_mu(zero, half, half, zero)[0] == pytest.approx(4.0)
+    gain = np.array([3.0 + 0j])
+    assert measure.edwards_sinsky_mu(zero, gain, gain, zero)[0] < 1
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "not_numbers.txt"])
+def test_garbled_output_fails(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(CASES / name, ["v(outp)"], min_rows=2)
+
+
+def test_truncated_and_missing_output_fails(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text(" frequency v(outp)\n 2.4e9 1.0 0.0\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(short, ["v(outp)"], min_rows=2)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", ["v(outp)"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(CASES / "garbled.txt", ["v(missing)"])
