@@ -4,7 +4,7 @@
 * input devices
 * 150u in 30 fingers of 5u, the design script's input device. In the whole circuit at typ it
 * runs at 1.33 mA with gm 17.9 mS, Vdsat 0.16 V and Vds 0.40 V (operating point of the
-* calibrate bench's receive deck, run outside CI at commit 3970dec).
+* calibrate bench's receive deck, run outside CI on commit a0002af).
 XM1 d1p gp sp vss sg13_lv_nmos w=150u l=0.13u ng=30
 XM2 d1n gn sn vss sg13_lv_nmos w=150u l=0.13u ng=30
 
@@ -17,7 +17,8 @@ XM4 outn vdd d1n vss sg13_lv_nmos w=150u l=0.13u ng=30
 * 20u x 20u, 0.60 pF. With Cgs it puts the input resonance below the band, which tilts the
 * gain down across it. The search leaves the tank peak above f_cal, and this tilt brings the
 * calibrated gain peak back near f_cal. The 18u first cut left it 58 MHz high at typ
-* (calibrate at typ, run outside CI on commit 26545c8).
+* (calibrate at typ, run outside CI on commit 26545c8 of an earlier history, not kept in
+* this repository).
 XC1 gp sp cap_cmim w=20u l=20u
 XC2 gn sn cap_cmim w=20u l=20u
 

@@ -9,7 +9,8 @@ XCinn inn lgn cap_cmim w=60u l=60u
 * gate coils
 * 5.8 nH, under the plan's 6 nH. With Ls, the DC blocks and the gate-source MIM it puts the
 * input resonance at 2.37 GHz at typ, below the band (design review, finding 5); the input is
-* 28 ohm a side at 2.44 GHz (calibrate bench at typ, code 5, clean-clone CI run of 3970dec).
+* 28 ohm a side at 2.44 GHz (calibrate bench at typ, code 5, from the receive-mode AC output of
+* the clean-clone CI run of commit a0002af).
 XLgp lgp gp coil l_coil=5.8n
 XLgn lgn gn coil l_coil=5.8n
 
@@ -27,7 +28,7 @@ XLdn outn vdd coil l_coil=4.5n
 * tank trim
 * 0.14 pF with the bank's own fixed part puts the tank, seen as the peak of the differential
 * output impedance in receive mode, at 2.641 GHz at code 0 and 2.283 GHz at code 15 at typ
-* (the calibrate bench's receive deck run outside CI at those codes, commit 3970dec). The slow
+* (the calibrate bench's receive deck run outside CI at those codes, commit a0002af). The slow
 * corners calibrate to code 0, the top of the range, so the drawn core's extra capacitance
 * there can no longer be trimmed out; the trim is to be refitted after extraction.
 XCtp outp vss cap_cmim w=9.6u l=9.6u

@@ -3,11 +3,13 @@ Design notes
 
 Each note records a failure met while designing, its cause and its fix.
 
-Figures of the circuit as it stands name the clean-clone CI run of commit 3970dec, or a run
-outside CI at a named commit. The other figures, of versions that were tried and replaced,
-come from ``signoff sim`` runs of one bench at one corner made while designing, on the
-circuit of that moment. Those versions were not committed, so those runs cannot be repeated
-from the repository.
+Figures of the circuit as it stands name the clean-clone CI run of commit a0002af, or a run
+outside CI on that commit. This repository starts at commit a0002af. The commits 26545c8
+and e5a6729 named below belong to an earlier history of the project that was not kept; a
+figure that names one of them cannot be rerun from this repository. The other figures,
+of versions that were tried and replaced, come from ``signoff sim`` runs of one bench at
+one corner made while designing, on the circuit of that moment. Those versions were not
+committed, so those runs cannot be repeated from the repository.
 
 Logic advanced twice a clock in d_cosim
 ---------------------------------------
@@ -27,7 +29,7 @@ under a transconductor gives a negative input resistance (Re Zin = Re Zs + gm Im
 (omega Cgs)), and the bypass made the tail capacitive over that whole range. A series
 resistor of 15 or 30 ohm with a large MIM did not cure it. Without the bypass, the
 common-mode mu is at least 1.0047 at every corner (slow_cold, clean-clone CI run of commit
-3970dec), so the bypass was removed.
+a0002af), so the bypass was removed.
 
 Calibration transient ran four times too long
 ---------------------------------------------
@@ -41,7 +43,9 @@ runs the slice at the 16 ps ceiling with 131 rejections, and the detector level 
 100 ns moves 1.4 mV against the gear run at reltol 1e-4. The calibrate transient now
 sets ``method=trap reltol=1e-3`` in its own deck. One whole run at typ then took 363
 CPU-seconds with the first blocks, and 247 CPU-seconds at commit e5a6729 with the
-transient cut to 1.72 us. Both are above the 3.5 CPU-minute budget of the plan.
+transient cut to 1.72 us. The clean-clone CI run of commit a0002af, where eight
+calibrate runs share the cores, took 292 CPU-seconds at typ. All are above the 3.5
+CPU-minute budget of the plan.
 
 Detector saturated at the typical peak level
 --------------------------------------------
@@ -94,7 +98,7 @@ switched feed, which carry the leakage in subthreshold but add only about 1 nS a
 node, and minimum nMOS pull-downs hold the nodes at vss when the bit is on. Every bit now
 meets the off ratio at every corner, and the tank Q at typ rose from 4.62 to 4.82. The
 bank_tank bench at typ, run outside CI on commit 26545c8, gives off ratios of 0.202 and
-0.142 for bits 0 and 1 and a tank Q of 4.62; the clean-clone CI run of commit 3970dec gives
+0.142 for bits 0 and 1 and a tank Q of 4.62; the clean-clone CI run of commit a0002af gives
 0.0967 worst (fast_cold) and 4.82.
 
 The on-state Q of the switches stays below the budget of 30 at typ and at the slow
@@ -103,7 +107,7 @@ slow_hot to the off ratio at fast_cold is fixed by the device, and meeting both 
 needs about 300. The best sg13_lv finger width reaches 259 even with ideal bias and no wire
 load. Sizing for Q (switches of 35.6, 18.1, 10 and 5.05 um) gave Q of 28.7 to 30.2 at
 slow_hot and off ratios of 0.108 to 0.157 at fast_cold. The bank is sized for the off
-ratio, because a switch Q of 13.8 to 22.6 (slow_hot to typ, clean-clone CI run of commit 3970dec)
+ratio, because a switch Q of 13.8 to 22.6 (slow_hot to typ, clean-clone CI run of commit a0002af)
 costs the tank about 1% of its Q.
 
 An off bit's nodes rise slowly after the bit turns off, to 0.53 V at slow_cold and 0.97 V
@@ -121,7 +125,7 @@ comparator_recovery, resets det to 0.25 V in clock 2 of every code, as the searc
 On the first comparator (this bench run outside CI on commit 26545c8, at typ) beat rose at
 9.0 mV with held at 0.30 V, and with held at 0.60 V it never rose within the bench's 24 mV
 sweep. The comparator now decides at 3.8 and 4.7 mV at typ at those levels (clean-clone CI
-run of commit 3970dec). Faster versions met the 2 to 4 mV window at every level but
+run of commit a0002af). Faster versions met the 2 to 4 mV window at every level but
 raised the offset sigma to 1.0 to 1.2 mV.
 
 Detector bias started too slowly for code 0
@@ -139,5 +143,5 @@ The code-0 hold is still the weak step. C_hold starts at the reset level, so in 
 det shares about 0.1 V with C_hold and the comparator inputs, and by the end of the clock
 it is still about 1.6 mV below the level seen at the strobe. The threshold between code 0
 and code 1 is therefore about 1.9 mV instead of the comparator's 3.2 mV, which the
-detector_threshold bench shows (1.92 mV at typ, clean-clone CI run of commit 3970dec). A 100 uA bleed did not change it, because the follower
+detector_threshold bench shows (1.92 mV at typ, clean-clone CI run of commit a0002af). A 100 uA bleed did not change it, because the follower
 gates recover through the clamps rather than through the bleed.

@@ -61,10 +61,11 @@ each finding in this build.
        below f_cal at typ.
      - Row peak_error at every corner, which also prints the signed offset. With an
        18 um gate-source MIM the first build left the peak 58 MHz above f_cal at typ
-       (calibrate at typ, code 4, run outside CI on commit 26545c8).
+       (calibrate at typ, code 4, run outside CI on commit 26545c8 of an earlier
+       history, not kept in this repository).
        A 20 um MIM puts the input resonance below the band, and the calibrated peak
        then sat at f_cal at typ and 5 to 37 MHz above it at the other corners
-       (``signoff run`` of commit e5a6729). The plan's placement about 30 MHz below
+       (clean-clone CI run of commit a0002af). The plan's placement about 30 MHz below
        f_cal at typ is not reached; it stands as ``peak_offset_typ`` in the pending list.
    * - 6
      - An 8 nH Lg at Q 6 and 19 dB of gain left the noise figure at 3.8 to 4.8 dB at
@@ -73,15 +74,16 @@ each finding in this build.
      - Lg at most 6 nH, gain 21 to 23 dB at typ, noise kept in noise factor.
      - Row nf_band at every corner, from .noise in the calibrate bench. The first
        whole schematic gave 3.80 dB worst in band at slow_hot (``signoff sim``
-       calibrate at slow_hot, code 0, run of 2026-12-24 at commit 26545c8).
+       calibrate at slow_hot, code 0, run of 2026-12-24 at commit 26545c8 of an earlier
+       history, not kept in this repository).
    * - 7
      - 32 calibration transients of 5 CPU-minutes each exceeded the CI time on two
        cores.
      - Risks the CI time limit
      - At most 3.5 CPU-minutes a calibration run and no planted fault on the
        calibrate bench.
-     - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 247
-       CPU-seconds at typ (``signoff run`` of commit e5a6729), listed as
+     - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 292
+       CPU-seconds at typ (clean-clone CI run of commit a0002af), listed as
        ``calibrate_cpu_budget`` in the pending list.
    * - R2-1
      - The tail capacitance gives a negative common-mode input resistance near

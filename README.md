@@ -20,14 +20,12 @@ with the best code.
 
 ## Results
 
-The figures below come from the `signoff run` of commit e5a6729 on 2026-12-24, made on
-a clean clone by `.ci/run` (`build/signoff/navrell/spec/table.md` and `values.csv`). Every
-figure is from the schematic, because no block is drawn yet. The calibrate rows show the
-search and receive mode of the whole circuit in one simulation, with the logic in d_cosim.
-
-That run ended `SIGNOFF FAIL` only because a pending row stood on the stretch IIP3 row;
-the row moved to a key with no colon in commit 3fad1a3, whose clean-clone `.ci/run` on
-2026-12-24 ended `SIGNOFF OPEN` (exit 0) with the same figures.
+The figures below come from the `signoff run` of commit a0002af on 2026-12-24, made on
+a clean clone by `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and
+`values.csv`). That run ended `SIGNOFF OPEN` (exit 0), with 33 of the 43 specification
+items passed and every other one on the pending list. Every figure is from the
+schematic, because no block is drawn yet. The calibrate rows show the search and receive
+mode of the whole circuit in one simulation, with the logic in d_cosim.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -46,7 +44,8 @@ the row moved to a key with no colon in commit 3fad1a3, whose clean-clone `.ci/r
 | `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending, not built yet |
 
 The calibrated codes were 5 (typ), 0 (slow_hot and slow_cold) and 9 (fast_cold). One
-calibrate run at typ took 247 CPU-seconds, above the plan's budget of 3.5 CPU-minutes.
+calibrate run at typ took 292 CPU-seconds in that run, where eight calibrate runs share
+the cores, above the plan's budget of 3.5 CPU-minutes.
 
 The project's own rows hold the block budgets of the plan. Worst figure over the corners
 where each row applies:
