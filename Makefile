@@ -2,13 +2,14 @@
 
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl venv test signoff check typ clean
+.PHONY: all rtl layout venv test signoff check typ clean
 
-all: rtl
+all: rtl layout
 
 # search logic for d_cosim
 rtl: $(VVP)
@@ -16,6 +17,10 @@ rtl: $(VVP)
 $(VVP): rtl/cal_search.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# drawn core, GDS under build/layout
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
 
 venv: .venv/bin/python
 
@@ -32,7 +37,8 @@ test: venv
 typ: rtl venv
 	$(SIGNOFF) sim signoff/navrell.toml calibrate --corner typ --samples 0
 
-signoff: rtl venv
+signoff: rtl layout venv
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/navrell.toml
 
 check: rtl test signoff
