@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout venv test signoff check typ clean
+.PHONY: all rtl layout venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
 
 all: rtl layout
 
@@ -44,6 +44,21 @@ signoff: rtl layout venv
 check: rtl test signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+# records outside CI, each written to build/signoff/NAME and kept in doc/records.rst
+crossings: rtl layout venv
+	$(SIGNOFF) run records/crossings.toml --only spec
+
+tank-scan: rtl layout venv
+	for corner in typ slow_hot slow_cold fast_cold; do \
+		$(SIGNOFF) sim records/tank_scan.toml tank_scan --corner $$corner --samples 0 || exit 1; \
+	done
+
+mismatch-slow-cold: rtl layout venv
+	$(SIGNOFF) run records/mismatch_slow_cold.toml --only spec
+
+startup: rtl layout venv
+	$(SIGNOFF) run records/startup.toml --only spec
 
 clean:
 	rm -rf $(BUILD)

@@ -80,7 +80,7 @@ def transient_deck(header, netlist):
     ])
 
 
-def receive_deck(header, netlist, code):
+def receive_deck(header, netlist, code, noise=True):
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     levels = "\n".join(f"vc{bit} c{bit}_a 0 {{{value}*vdd}}" for bit, value in zip((3, 2, 1, 0), bits))
     band = f"{BAND[0]:g} {BAND[1]:g}"
@@ -121,9 +121,7 @@ def receive_deck(header, netlist, code):
         "alter iop acmag=0",
         "alter ion acmag=0",
         "alter vtp acmag=1",
-        f"noise v(outp,outn) vtp lin 168 {band}",
-        "setplot previous",
-        "wrdata noise.txt onoise_spectrum",
+        *([f"noise v(outp,outn) vtp lin 168 {band}", "setplot previous", "wrdata noise.txt onoise_spectrum"] if noise else []),
         ".endc",
         ".end",
     ])

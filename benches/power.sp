@@ -8,13 +8,10 @@
 .include ../circuits/peak_detector.sp
 .include ../circuits/strongarm.sp
 
-.param vdd=1.2 r_source=50 c_load=0.4e-12 f_cal=2.44e9 coil_q=6
-.param c_load_um = {(-0.16+sqrt(0.0256+6*c_load*1e15))/3}
-
-* IP supply and reference
+* IP supply, and the reference from a supply of its own
 vsup vdd 0 {vdd}
-viref vdd iref_src 0
-iref iref_src iref_pin 100u
+vref vdd_ref 0 {vdd}
+iref vdd_ref iref_pin 100u
 
 * logic drivers on their own supply
 vlogic vdd_logic 0 {vdd}
@@ -41,11 +38,11 @@ rbeat beat_d 0 1meg
 rsp inp 0 {r_source}
 rsn inn 0 {r_source}
 xdut inp inn outp outn iref_pin code3 code2 code1 code0 sense_en det_rst hold strobe beat vdd 0 navrell
-XClp outp 0 cap_cmim w={c_load_um*1u} l={c_load_um*1u}
-XCln outn 0 cap_cmim w={c_load_um*1u} l={c_load_um*1u}
+XClp outp 0 cap_cmim w={(-0.16+sqrt(0.0256+6*c_load*1e15))/3*1u} l={(-0.16+sqrt(0.0256+6*c_load*1e15))/3*1u}
+XCln outn 0 cap_cmim w={(-0.16+sqrt(0.0256+6*c_load*1e15))/3*1u} l={(-0.16+sqrt(0.0256+6*c_load*1e15))/3*1u}
 
 .tran 100p 200n
 .meas tran i_vdd avg i(vsup) from=100n to=200n
-.meas tran i_ref avg i(viref) from=100n to=200n
+.meas tran i_ref avg i(vref) from=100n to=200n
 .meas tran rx_power_mw param='-vdd*(i_vdd+i_ref)*1e3'
 .end

@@ -9,9 +9,10 @@ XM1 d1p gp sp vss sg13_lv_nmos w=150u l=0.13u ng=30
 XM2 d1n gn sn vss sg13_lv_nmos w=150u l=0.13u ng=30
 
 * cascodes
-* same width as the inputs, so Vgs stays near 0.5 V and M1 keeps 0.40 V of Vds at typ
-XM3 outp vdd d1p vss sg13_lv_nmos w=150u l=0.13u ng=30
-XM4 outn vdd d1n vss sg13_lv_nmos w=150u l=0.13u ng=30
+* 1.5 times the inputs' width, which lowers their Vgs and leaves M1 and the tail their headroom
+* at slow_cold, 1.08 V. At the inputs' width the tail had 37 mV above Vdsat there (headroom bench).
+XM3 outp vdd d1p vss sg13_lv_nmos w=225u l=0.13u ng=45
+XM4 outn vdd d1n vss sg13_lv_nmos w=225u l=0.13u ng=45
 
 * gate-source MIM
 * 20u x 20u, 0.60 pF. With Cgs it puts the input resonance below the band, which tilts the

@@ -7,18 +7,18 @@ XCinp inp lgp cap_cmim w=60u l=60u
 XCinn inn lgn cap_cmim w=60u l=60u
 
 * gate coils
-* 5.8 nH, under the plan's 6 nH. With Ls, the DC blocks and the gate-source MIM it puts the
-* input resonance at 2.37 GHz at typ, below the band (design review, finding 5); the input is
-* 28 ohm a side at 2.44 GHz (calibrate bench at typ, code 5, from the receive-mode AC output of
-* the clean-clone CI run of commit a0002af).
-XLgp lgp gp coil l_coil=5.8n
-XLgn lgn gn coil l_coil=5.8n
+* 5.55 nH, under the plan's 6 nH. With Ls, the DC blocks and the gate-source MIM it keeps the
+* input resonance below the band (design review, finding 5).
+XLgp lgp gp coil l_coil=5.55n
+XLgn lgn gn coil l_coil=5.55n
 
 * source coils
-* 0.55 nH: omega_T * Ls and the coils' loss at Q 6 make up the 28 ohm above, which keeps
-* S11 at -10.5 dB at typ (same run)
-XLsp sp tail coil l_coil=0.55n
-XLsn sn tail coil l_coil=0.55n
+* 0.8 nH raises the real part of the input from 28 ohm a side toward 50 ohm. At 0.55 nH S11 was
+* -9.4 dB at slow_hot, too close to the limit for the gate routes that extraction adds; 0.8 nH,
+* with Lg cut by the same 0.25 nH, gave -11.4 dB there for 0.8 dB less gain (receive-mode AC
+* scan at code 0 outside CI, schematic with the 225 um cascodes).
+XLsp sp tail coil l_coil=0.8n
+XLsn sn tail coil l_coil=0.8n
 
 * load coils
 * 4.5 nH resonates the 0.95 pF a side of the design script's tank at f_cal

@@ -25,8 +25,9 @@ XMps vg pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XMr vg vg x vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * tail headroom
-* 2.2 kohm at 100 uA puts the replica source, and so the tail node, near 0.22 V
-XRx x vss vss rppd w=0.5u l=4u
+* 2.5 kohm at 100 uA puts the replica source, and so the tail node, near 0.24 V, which splits
+* the stack between the tail and M1 at slow_cold (headroom bench)
+XRx x vss vss rppd w=0.5u l=4.5u
 
 * gate bias bypass
 XCv vg vss cap_cmim w=30u l=30u

@@ -1,0 +1,106 @@
+"""Supply-ramp start-up bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from calibrate import CORE, DRIVERS, LOGIC, chosen_code  # noqa: E402
+from navrell import measure  # noqa: E402
+from navrell.bench import ROOT, BenchError, environment, includes, parameter, progress, report, run_ngspice  # noqa: E402
+
+RAMP = 1e-6
+WAIT = 200e-9
+SEARCH = 1.72e-6
+BIAS_NODES = ["v(xdut.vbn)", "v(xdut.vg)", "v(xdut.tail)"]
+
+
+def deck(header, netlist):
+    release = RAMP + WAIT
+    core = CORE.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 pwl(0 0 {RAMP:g} {{vdd}})")
+    core = core.replace("iref vdd iref_pin 100u", f"iref vdd iref_pin pwl(0 0 {RAMP:g} 100u)")
+    if core == CORE:
+        raise BenchError("the calibrate bench's supply lines have changed")
+    return "\n".join([
+        "* Supply ramp, then the calibration",
+        includes(header, netlist),
+        ".option method=trap reltol=1e-3",
+        core,
+        "vtp ep 0 sin(0 {emf} {f_cal})",
+        "vtn en 0 sin(0 {-emf} {f_cal})",
+        "vclk clk_a 0 pulse(0 {vdd} 10n 200p 200p {0.5/f_clk-200p} {1/f_clk})",
+        f"vrst rst_a 0 pwl(0 0 {release:g} 0 {release + 200e-12:g} {{vdd}})",
+        LOGIC,
+        DRIVERS,
+        ".save " + " ".join(BIAS_NODES + ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(done_a)",
+                                          "v(code3)", "v(code2)", "v(code1)", "v(code0)", "i(vsup)"]),
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 16p {release + SEARCH:g} 0 16p",
+        "wrdata startup.txt " + " ".join(BIAS_NODES + ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(done_a)",
+                                                        "v(code3)", "v(code2)", "v(code1)", "v(code0)", "i(vsup)"]),
+        ".endc",
+        ".end",
+    ])
+
+
+def settle_time(time_axis, values, start, stop, tolerance):
+    """Time after start from which values stay within tolerance of their level at stop."""
+    window = (time_axis >= start) & (time_axis <= stop)
+    final = values[window][-1]
+    outside = np.nonzero(window & (np.abs(values - final) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(time_axis[outside[-1]] - start)
+
+
+def main():
+    folder, header, netlist = environment()
+    vdd = parameter("vdd")
+    f_cal = parameter("f_cal")
+
+    # ramp and calibration
+    vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl first")
+    link = folder / "cal_search.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    path = folder / "startup.sp"
+    path.write_text(deck(header, netlist))
+    progress(f"running a {RAMP * 1e9:.0f} ns supply ramp, reset released {WAIT * 1e9:.0f} ns after it")
+    run_ngspice(path, folder / "startup.log", minutes=40)
+    table = measure.read_table(folder / "startup.txt", BIAS_NODES + ["v(done_a)"], min_rows=1000)
+    time_axis = measure.column(table, "time")
+
+    # bias settling within 1 mV, and the supply current within 1%, before the release
+    settles = {}
+    for name in BIAS_NODES:
+        settles[name] = settle_time(time_axis, measure.column(table, name), RAMP, RAMP + WAIT, 1e-3)
+    supply = -measure.column(table, "i(vsup)")
+    window = (time_axis >= RAMP + WAIT - 20e-9) & (time_axis <= RAMP + WAIT)
+    settles["i(vsup)"] = settle_time(time_axis, supply, RAMP, RAMP + WAIT, 0.01 * float(np.mean(supply[window])))
+    for name, value in settles.items():
+        progress(f"{name} settles {value * 1e9:.1f} ns after the ramp")
+
+    # search after the release
+    code = chosen_code(table, vdd)
+    tone_gain = measure.tone_gain_db(time_axis, measure.column(table, "v(outp)") - measure.column(table, "v(outn)"),
+                                     measure.column(table, "v(inp)") - measure.column(table, "v(inn)"), f_cal)
+    report("bias_settle_ns", max(settles.values()) * 1e9)
+    report("supply_settle_ns", settles["i(vsup)"] * 1e9)
+    report("wait_ns", WAIT * 1e9)
+    report("code", code)
+    report("tone_gain_db", tone_gain)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        sys.exit(1)
