@@ -10,13 +10,12 @@
 * then hold the nodes at vss.
 
 * bit 3
-XM3 ap3 code3 an3 vss sg13_lv_nmos w=27.05u l=0.13u ng=9 ; off ratio 0.097 at fast_cold, 3 um fingers
+XM3 ap3 code3 an3 vss sg13_lv_nmos w=27.045u l=0.13u ng=9 ; 3.005 um fingers, the nearest on the kit's 5 nm grid to 27.05u
 XF3 feed3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp3 ap3 ap3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap3
 XDn3 an3 an3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp3
 XLp3 ap3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn3 an3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp3
-XCwc3 code3 vss cparasitic c=2f ; gate route from the pin
 
 * bit 2
 XM2 ap2 code2 an2 vss sg13_lv_nmos w=12.3u l=0.13u ng=5 ; off ratio 0.097 at fast_cold
@@ -25,25 +24,25 @@ XDp2 ap2 ap2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance
 XDn2 an2 an2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp2
 XLp2 ap2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn2 an2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp2
-XCwc2 code2 vss cparasitic c=2f ; gate route from the pin
 
 * bit 1
 * Narrow fingers trim the diffusion ends, which weigh more on the small switches.
-XM1 ap1 code1 an1 vss sg13_lv_nmos w=5.75u l=0.13u ng=7 ; off ratio 0.097 at fast_cold
+XM1 ap1 code1 an1 vss sg13_lv_nmos w=5.74u l=0.13u ng=7 ; 0.82 um fingers, the nearest on the kit's 5 nm grid to 5.75u
 XF1 feed1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp1 ap1 ap1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap1
 XDn1 an1 an1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp1
 XLp1 ap1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn1 an1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp1
-XCwc1 code1 vss cparasitic c=2f ; gate route from the pin
 
 * bit 0
-XM0 ap0 code0 an0 vss sg13_lv_nmos w=2.3u l=0.13u ng=9 ; off ratio 0.097 at fast_cold
+* The PCell draws no contacts on a finger under 0.3 um that is off the 10 nm grid, so the
+* 2.3u of XM0 became 2.25u. The other neighbour, 2.34u, raised the off ratio of bit 0 to
+* 0.0976 (signoff sim of bank_tank at fast_cold, schematic) against 0.0955 for 2.25u.
+XM0 ap0 code0 an0 vss sg13_lv_nmos w=2.25u l=0.13u ng=9 ; 0.25 um fingers, see above
 XF0 feed0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp0 ap0 ap0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap0
 XDn0 an0 an0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp0
 XLp0 ap0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn0 an0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp0
-XCwc0 code0 vss cparasitic c=2f ; gate route from the pin
 
 .ends bank_switch

@@ -96,8 +96,158 @@ def draw_tail_mirror():
 
 
 # bank switches
+def _bank_switch_boxes(drawing, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(drawing.layout.dbu) for polygon in region.each()),
+                  key=lambda box: box.left)
+
+
+def _bank_switch_bit(drawing, bit, switch, comb, edge):
+    """One bit from edge on, ap and its bias above the switch, an and its bias below as a mirror image."""
+    active = _bank_switch_boxes(drawing, switch, ACTIV)[0]
+    strips = _bank_switch_boxes(drawing, switch, METAL1)
+    gates = _bank_switch_boxes(drawing, switch, GATPOLY)
+    x0 = edge + max(0.0, 3.095 - active.right)
+    drawing.place(switch, x0, 0)
+    shift = x0
+    height = active.height()
+    gate_top = gates[0].top - height
+    right = x0 + active.right
+
+    # Keep each comb 0.6 um out from the gate strap. Closer in, its edge runs beside the ends
+    # of the other side's strips and adds more coupling from ap to an than it saves to ground.
+    comb_bottom = gate_top + 0.6
+    comb_top = comb_bottom + comb
+    row = max(gate_top + 0.9, comb_top + 0.35)
+
+    # columns of the bias devices
+    gate_x = right + 0.35
+    pull_x = gate_x - 3.215
+    diode_x = pull_x + 1.58
+    feed_x = diode_x + 1.2
+    tap_x = feed_x + 1.37
+    feed_wire_x = feed_x + 1.12
+    small = {"w": 0.15e-6, "l": 0.13e-6, "ng": 1}
+    nmos = drawing.pcell("nmos", **small)
+    pmos = drawing.pcell("pmos", **small)
+    ntap = drawing.pcell("ntap1", w=1e-6, l=1e-6)
+    ptap = drawing.pcell("ptap1", w=1e-6, l=1e-6)
+
+    for side, net in ((1, f"ap{bit}"), (-1, f"an{bit}")):
+        # Distances are taken out from the active edge, so that both sides stay on the grid.
+        def at(distance):
+            return height + distance if side > 0 else -distance
+
+        def rect(layer, x1, y1, x2, y2):
+            return drawing.rect(layer, x1, at(y1), x2, at(y2))
+
+        def device(cell, x, y, size):
+            drawing.place(cell, x, at(y) if side > 0 else at(y) - size)
+
+        # strap the gates and contact them beyond the last finger
+        rect(GATPOLY, shift + gates[0].left, gate_top - 0.01, gate_x + 0.15, gate_top + 0.16)
+        drawing.via(GATPOLY, METAL1, gate_x, at(gate_top + 0.15), 1, 1)
+        drawing.via(METAL1, METAL3, gate_x, at(gate_top + 0.15), 1, 1)
+        rect(METAL1, gate_x - 0.15, gate_top, gate_x + 0.15, gate_top + 0.3)
+        rect(METAL2, gate_x - 0.3, gate_top + 0.03, gate_x + 0.3, gate_top + 0.27)
+
+        # join this side's strips in a comb
+        mine = [box for index, box in enumerate(strips) if index % 2 == (0 if side > 0 else 1)]
+        for box in mine:
+            rect(METAL1, shift + box.left, -0.05, shift + box.right, comb_bottom + 0.01)
+        comb_left = min(shift + mine[0].left, pull_x + 0.64)
+        comb_right = max(shift + mine[-1].right, diode_x + 0.565)
+        drawing.port(METAL1, comb_left, at(comb_bottom), comb_right, at(comb_top), net)
+
+        # pull-down to vss, gate on the code line
+        device(nmos, pull_x, row, 0.3)
+        rect(GATPOLY, pull_x + 0.37, row + 0.3, pull_x + 0.5, row + 0.5)
+        drawing.via(GATPOLY, METAL1, pull_x + 0.435, at(row + 0.6), 1, 1)
+        rect(METAL1, pull_x + 0.64, comb_top - 0.01, pull_x + 0.8, row + 0.1)
+        drawing.via(METAL1, METAL2, pull_x + 0.15, at(row + 0.15), 1, 1)
+        rect(METAL1, pull_x + 0.005, row - 0.02, pull_x + 0.295, row + 0.32)
+
+        # diode from the comb to the feed
+        device(pmos, diode_x, row, 0.3)
+        rect(GATPOLY, diode_x + 0.37, row - 0.3, diode_x + 0.5, row - 0.1)
+        drawing.via(GATPOLY, METAL1, diode_x + 0.435, at(row - 0.4), 1, 1)
+        rect(METAL1, diode_x + 0.07, comb_top - 0.01, diode_x + 0.565, row - 0.32)
+        rect(METAL1, diode_x + 0.07, row - 0.33, diode_x + 0.23, row + 0.1)
+        drawing.via(METAL1, METAL2, diode_x + 0.72, at(row + 0.15), 1, 1)
+        rect(METAL1, diode_x + 0.575, row - 0.02, diode_x + 0.865, row + 0.32)
+        rect(METAL2, diode_x + 0.72, row + 0.03, feed_wire_x + 0.1, row + 0.23)
+
+        # code line from the pull-down gate to the switch gate
+        line = (pull_x + 0.305, at(row + 0.52), gate_x + 0.145, at(row + 0.68))
+        if side > 0:
+            drawing.port(METAL1, *line, f"code{bit}")
+        else:
+            drawing.rect(METAL1, *line)
+        drawing.via(METAL1, METAL3, gate_x, at(row + 0.6), 1, 1)
+        rect(METAL2, gate_x - 0.3, row + 0.48, gate_x + 0.3, row + 0.72)
+        rect(METAL3, gate_x - 0.1, gate_top + 0.15, gate_x + 0.1, row + 0.6)
+
+        # well tie and NWell of the pMOS
+        device(ntap, tap_x, row - 0.1, 1.0)
+        drawing.via(METAL1, METAL3, tap_x + 0.5, at(row + 0.4), 2, 2)
+        rect(NWELL, diode_x - 0.31, row - 0.34, tap_x + 1.24, row + 1.14)
+
+        # substrate tie above the pull-down
+        device(ptap, pull_x - 0.2, row + 0.9, 1.0)
+        drawing.via(METAL1, METAL2, pull_x + 0.3, at(row + 1.4), 1, 1)
+
+    # feed pMOS, above only
+    drawing.place(pmos, feed_x, height + row)
+    drawing.rect(GATPOLY, feed_x + 0.37, height + row + 0.3, feed_x + 0.5, height + row + 0.5)
+    drawing.via(GATPOLY, METAL1, feed_x + 0.435, height + row + 0.6, 1, 1)
+    drawing.rect(METAL1, diode_x + 0.64, height + row + 0.02, feed_x + 0.23, height + row + 0.28)
+    drawing.rect(METAL1, feed_x + 0.64, height + row + 0.02, tap_x + 0.5, height + row + 0.28)
+    drawing.rect(METAL2, feed_wire_x - 0.1, -row - 0.23, feed_wire_x + 0.1, height + row + 0.23)
+
+    return {"left": min(x0, pull_x - 0.23), "right": tap_x + 1.24, "top": height + row, "bottom": -row,
+            "vss": pull_x + 0.15, "vdd": tap_x + 0.5}
+
+
 def draw_bank_switch():
     drawing = Drawing("bank_switch")
+
+    # Combs are sized for 0.3 V peak a side at 2.44 GHz, which drives 0.52 mA rms through
+    # bit 3. The SG13G2 Process Specification (current densities) allows 0.36 mA on a Metal1
+    # line up to 0.36 um wide and 1 mA/um above, so bit 3 takes 0.52 um and the others 0.16 um.
+    switches = [(3, 27.045e-6, 9, 0.52), (2, 12.3e-6, 5, 0.16), (1, 5.74e-6, 7, 0.16), (0, 2.25e-6, 9, 0.16)]
+
+    # place the bits in bit order
+    bits = []
+    edge = 0.0
+    for bit, width, fingers, comb in switches:
+        switch = drawing.pcell("nmos", w=width, l=0.13e-6, ng=fingers)
+        placed = _bank_switch_bit(drawing, bit, switch, comb, edge)
+        bits.append(placed)
+        edge = placed["right"] + 1.2
+    left = min(placed["left"] for placed in bits) - 1.0
+    right = max(placed["right"] for placed in bits) + 1.0
+
+    # The rails carry only nA of leakage, against 2 mA/um on Metal2 and Metal3 in the SG13G2
+    # Process Specification (current densities), so they are drawn narrow.
+    top = max(placed["top"] for placed in bits) + 2.2
+    bottom = min(placed["bottom"] for placed in bits) - 2.2
+    for side, rail, end in ((1, top, "top"), (-1, bottom, "bottom")):
+        vss = (left, rail, right, rail + side * 0.3)
+        vdd = (left, rail + side * 0.7, right, rail + side * 1.0)
+        if side > 0:
+            drawing.port(METAL2, *vss, "vss")
+            drawing.port(METAL3, *vdd, "vdd")
+        else:
+            drawing.rect(METAL2, *vss)
+            drawing.rect(METAL3, *vdd)
+        for placed in bits:
+            row = placed[end] + side * 0.15
+            drawing.rect(METAL2, placed["vss"] - 0.1, row, placed["vss"] + 0.1, rail + side * 0.15)
+            drawing.rect(METAL3, placed["vdd"] - 0.15, row, placed["vdd"] + 0.15, rail + side * 0.85)
+
+    # join the rails of both sides at the ends
+    drawing.rect(METAL2, left, bottom - 0.3, left + 0.3, top + 0.3)
+    drawing.rect(METAL3, right - 0.3, bottom - 1.0, right, top + 1.0)
     return drawing
 
 
