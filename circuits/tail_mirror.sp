@@ -31,8 +31,4 @@ XRx x vss vss rppd w=0.5u l=4.5u
 
 * gate bias bypass
 XCv vg vss cap_cmim w=30u l=30u
-
-* wire loads
-XCw1 tail vss cparasitic c=10f
-XCw2 vg vss cparasitic c=5f
 .ends tail_mirror

@@ -90,8 +90,195 @@ def draw_lna_pair():
 
 
 # tail mirror
+def _tail_mirror_strips(origin, count, length):
+    """Left edges of the Metal1 source and drain strips of a MOS PCell placed at x = origin."""
+    return [origin + 0.07 + (length + 0.38) * index for index in range(count)]
+
+
+def _tail_mirror_gates(origin, count, length):
+    return [(origin + 0.34 + (length + 0.38) * index, origin + 0.34 + (length + 0.38) * index + length)
+            for index in range(count)]
+
+
+def _tail_mirror_strap(drawing, gates, y, upward=True):
+    """Join gates with a GatPoly strap that starts at y, past their ends, with contacts on it."""
+    bottom, top = (y, y + 0.32) if upward else (y - 0.32, y)
+    drawing.rect(GATPOLY, gates[0][0], bottom, gates[-1][1], top)
+    middle = (bottom + top) / 2
+
+    # one contact a gate where the gate is wide enough, else one in the middle
+    if gates[0][1] - gates[0][0] >= 0.3:
+        centres = [(left + right) / 2 for left, right in gates]
+    else:
+        centres = [(gates[0][0] + gates[-1][1]) / 2]
+    for x in centres:
+        drawing.rect(CONT, x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
+    return middle
+
+
+def _tail_mirror_diode(drawing, origin, y, length, upward=True):
+    """Tie both gates of an ng=2 PCell at (origin, y) to its middle strip, above or below the active."""
+    strips = _tail_mirror_strips(origin, 3, length)
+    gates = _tail_mirror_gates(origin, 2, length)
+    middle = _tail_mirror_strap(drawing, gates, y + 5.18 if upward else y - 0.18, upward)
+    left, right = strips[0] + 0.36, strips[2] - 0.2
+    drawing.rect(METAL1, left, middle - 0.15, right, middle + 0.15)
+    edge = y + 5 if upward else y
+    drawing.rect(METAL1, strips[1], edge, strips[1] + 0.16, middle)
+    return (left + right) / 2, middle
+
+
+def _tail_mirror_vias(drawing, strips, y, rows=3):
+    for strip in strips:
+        drawing.via(METAL1, METAL2, strip + 0.08, y, columns=1, rows=rows)
+
+
 def draw_tail_mirror():
     drawing = Drawing("tail_mirror")
+    length = 0.5
+    unit = drawing.pcell("nmos", w=10e-6, l=length * 1e-6, ng=2)
+    single = drawing.pcell("nmos", w=5e-6, l=length * 1e-6, ng=1)
+
+    # Place the mirror row on a common centroid
+    # Strip k of the row is at x = 0.88 k, odd strips are vss and even strips tail drains, except strip 32
+    # (iref), the drain of the reference unit at the centre, and strips 0 and 64 (pd). A lone finger needs
+    # a drain strip of its own, so the two sink fingers close the row, one at each end.
+    strips = _tail_mirror_strips(-0.07, 65, length)
+    gates = _tail_mirror_gates(-0.07, 64, length)
+    drawing.place(single, strips[0] - 0.07, 0)
+    drawing.place(single, strips[63] - 0.07, 0)
+    for index in range(1, 63, 2):
+        drawing.place(unit, strips[index] - 0.07, 0)
+    row_left, row_right = strips[0] - 0.07, strips[64] + 0.23
+
+    # Add dummy units beyond a diffusion break
+    # A dummy cannot share the sink drain strip, so each end unit stands on its own active with every
+    # terminal on vss, and the LVS drops it as a shorted dummy.
+    dummies = [row_left - 0.3 - 2.06, row_right + 0.3]
+    dummy_strips = []
+    for origin in dummies:
+        drawing.place(unit, origin, 0)
+        _tail_mirror_diode(drawing, origin, 0, length)
+        dummy_strips += _tail_mirror_strips(origin, 3, length)
+
+    # Strap tail and sink gates to vbn above the row
+    _tail_mirror_strap(drawing, gates[:31], 5.18)
+    _tail_mirror_strap(drawing, gates[33:], 5.18)
+    drawing.rect(METAL1, strips[0] + 0.38, 5.19, strips[64] - 0.22, 5.49)
+
+    # Tie the reference gates to its drain below the row
+    iref_x = strips[32] + 0.08
+    _tail_mirror_diode(drawing, strips[31] - 0.07, 0, length, upward=False)
+    drawing.via(METAL1, METAL3, iref_x, -0.65)
+
+    # Size the tail and vss buses
+    # Metal2 carries 2 mA/um and Via1 0.4 mA a cut (the kit's LEF technology data, DCCURRENTDENSITY),
+    # so 2.1 um buses take the 3 mA tail and its vss return with margin, three cuts a strip.
+    drawing.rect(METAL2, -4.45, 0.15, 59.0, 2.25)
+    drawing.rect(METAL2, strips[2] - 0.3, 2.75, 62.5, 4.85)
+    _tail_mirror_vias(drawing, strips[1:64:2] + dummy_strips, 1.2)
+    _tail_mirror_vias(drawing, strips[2:31:2] + strips[34:63:2], 3.8)
+
+    # Bring the sink drains out on a pd line
+    for strip in (strips[0], strips[64]):
+        drawing.rect(METAL1, strip, 5, strip + 0.16, 6.3)
+        drawing.via(METAL1, METAL2, strip + 0.08, 6.3, columns=1, rows=1)
+    drawing.rect(METAL2, strips[0] - 0.05, 6.1, strips[64] + 0.21, 6.5)
+
+    # Surround the row with substrate ties
+    tap = drawing.pcell("ptap1", w=65.6e-6, l=1e-6)
+    drawing.place(tap, -4.6, -2.6)
+    drawing.place(tap, -4.6, 7.0)
+    drawing.rect(METAL2, -4.45, -2.45, -3.45, 7.85)
+    for y in (-2.1, 7.5):
+        drawing.via(METAL1, METAL2, -3.95, y)
+
+    # Place the MIMs below the row
+    cap = drawing.pcell("cmim", w=30e-6, l=30e-6)
+    cap_y = -34.6
+    filter_x, bypass_x = -2.86, 29.34
+    drawing.place(cap, filter_x, cap_y)
+    drawing.place(cap, bypass_x, cap_y)
+
+    # Join the bottom plates to the lower tie row
+    for x in (2.0, 40.0):
+        drawing.rect(METAL5, x - 0.5, cap_y + 30.5, x + 0.5, -1.8)
+        drawing.via(METAL1, METAL5, x, -2.1)
+
+    # Join the filter MIM's top plate to the vbn line
+    vbn_x = 10.0
+    drawing.via(METAL1, TOPMETAL1, vbn_x, 5.5)
+    drawing.rect(TOPMETAL1, vbn_x - 1.05, cap_y + 29.0, vbn_x + 1.05, 6.55)
+
+    # Place the reference filter resistor above the row
+    band = 15.0
+    filter_resistor = drawing.pcell("rppd", w=0.5e-6, l=20e-6, b=0)
+    drawing.place(filter_resistor, vbn_x - 0.25, band)
+    drawing.via(METAL1, METAL3, vbn_x, band - 0.44)
+    drawing.via(METAL1, METAL3, vbn_x, band + 20.44)
+    drawing.rect(METAL3, vbn_x - 0.35, 5.5, vbn_x + 0.35, band - 0.44)
+    drawing.rect(METAL3, vbn_x - 0.35, band + 20.09, iref_x + 0.35, band + 20.79)
+    drawing.rect(METAL3, iref_x - 0.35, -0.95, iref_x + 0.35, band + 20.79)
+
+    # Place the pMOS mirror on one active, gates shared
+    # Strips 1 and 3 are the pd drains, 5 and 7 the vg drains, even strips vdd.
+    mirror_x = 36.0
+    pmos = drawing.pcell("pmos", w=20e-6, l=length * 1e-6, ng=4)
+    drawing.place(pmos, mirror_x, band)
+    drawing.place(pmos, mirror_x + 3.52, band)
+    pstrips = _tail_mirror_strips(mirror_x, 9, length)
+    middle = _tail_mirror_strap(drawing, _tail_mirror_gates(mirror_x, 8, length), band + 5.18)
+    drawing.rect(METAL1, mirror_x - 0.9, middle - 0.15, pstrips[8] - 0.2, middle + 0.15)
+    for strip in (pstrips[1], pstrips[3]):
+        drawing.rect(METAL1, strip, band + 4.9, strip + 0.16, middle)
+
+    # Tie the NWell to vdd
+    ntap = drawing.pcell("ntap1", w=1e-6, l=5e-6)
+    taps = [mirror_x - 2.2, mirror_x + 8.34]
+    for x in taps:
+        drawing.place(ntap, x, band)
+    drawing.rect(NWELL, mirror_x - 2.8, band - 0.6, mirror_x + 9.94, band + 5.9)
+
+    # Run the vdd and vg buses over the pMOS
+    drawing.rect(METAL2, mirror_x - 2.2, band + 0.3, mirror_x + 9.4, band + 2.3)
+    _tail_mirror_vias(drawing, pstrips[0::2], band + 1.3)
+    for x in taps:
+        drawing.via(METAL1, METAL2, x + 0.5, band + 1.3, columns=2, rows=3)
+    vg_x = 52.5
+    drawing.rect(METAL2, pstrips[5] - 0.2, band + 2.8, vg_x + 0.35, band + 4.6)
+    _tail_mirror_vias(drawing, [pstrips[5], pstrips[7]], band + 3.7)
+
+    # Route pd from the row to the pMOS gates
+    drawing.rect(METAL2, 32.0, 6.1, 33.0, band + 5.54)
+    drawing.rect(METAL2, 32.0, band + 5.14, mirror_x - 0.3, band + 5.54)
+    drawing.via(METAL1, METAL2, mirror_x - 0.6, middle, columns=1, rows=1)
+
+    # Place the input replica and its source resistor
+    replica_x = 48.0
+    replica = drawing.pcell("nmos", w=10e-6, l=0.13e-6, ng=2)
+    drawing.place(replica, replica_x, band)
+    pad_x, pad_y = _tail_mirror_diode(drawing, replica_x, band, 0.13)
+    rstrips = _tail_mirror_strips(replica_x, 3, 0.13)
+    for strip in (rstrips[0], rstrips[2]):
+        drawing.rect(METAL1, strip, band - 1.05, strip + 0.16, band)
+    drawing.rect(METAL1, rstrips[0], band - 1.05, rstrips[2] + 0.16, band - 0.75)
+    headroom = drawing.pcell("rppd", w=0.5e-6, l=4e-6, b=0)
+    drawing.place(headroom, replica_x + 0.41, band - 5.18)
+    drawing.rect(METAL1, replica_x + 0.43, 7.5, replica_x + 0.89, band - 5.31)
+
+    # Join the replica and the bypass MIM to vg
+    drawing.via(METAL1, METAL2, pad_x, pad_y, columns=1, rows=1)
+    drawing.rect(METAL2, pad_x - 0.1, band + 4.5, pad_x + 0.1, pad_y + 0.145)
+    drawing.via(METAL2, TOPMETAL1, vg_x, band + 3.7)
+    drawing.rect(TOPMETAL1, vg_x - 1.05, cap_y + 29.0, vg_x + 1.05, band + 4.75)
+
+    # Label the ports
+    drawing.port(METAL3, iref_x - 0.35, band + 10.0, iref_x + 0.35, band + 11.0, "iref")
+    drawing.port(METAL2, 61.5, 2.75, 62.5, 4.85, "tail")
+    drawing.port(METAL2, 50.0, band + 2.8, 51.0, band + 4.6, "vg")
+    drawing.port(METAL3, vbn_x - 0.35, 9.0, vbn_x + 0.35, 10.0, "vbn")
+    drawing.port(METAL2, mirror_x - 2.2, band + 0.3, mirror_x - 1.2, band + 2.3, "vdd")
+    drawing.port(METAL2, -4.45, 0.15, -3.45, 2.25, "vss")
     return drawing
 
 
