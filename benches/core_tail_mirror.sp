@@ -3,7 +3,7 @@
 
 * The whole circuit holds the tail at 0.224 V, the replica source level (operating point of the
 * navrell schematic at typ, code 8, detector off, inputs terminated, run outside CI)
-.param vdd=1.2 v_tail=0.22
+.param v_tail=0.22
 
 * Supply and reference
 Vdd vdd 0 {vdd}

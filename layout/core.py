@@ -262,9 +262,9 @@ def draw_tail_mirror():
     for strip in (rstrips[0], rstrips[2]):
         drawing.rect(METAL1, strip, band - 1.05, strip + 0.16, band)
     drawing.rect(METAL1, rstrips[0], band - 1.05, rstrips[2] + 0.16, band - 0.75)
-    headroom = drawing.pcell("rppd", w=0.5e-6, l=4e-6, b=0)
-    drawing.place(headroom, replica_x + 0.41, band - 5.18)
-    drawing.rect(METAL1, replica_x + 0.43, 7.5, replica_x + 0.89, band - 5.31)
+    headroom = drawing.pcell("rppd", w=0.5e-6, l=4.5e-6, b=0)
+    drawing.place(headroom, replica_x + 0.41, band - 5.68)
+    drawing.rect(METAL1, replica_x + 0.43, 7.5, replica_x + 0.89, band - 5.81)
 
     # Join the replica and the bypass MIM to vg
     drawing.via(METAL1, METAL2, pad_x, pad_y, columns=1, rows=1)
