@@ -1,9 +1,9 @@
 * Tail mirror current at the working tail voltage
 .include ../circuits/tail_mirror.sp
 
-* The whole circuit holds the tail at 0.224 V, the replica source level (operating point of the
-* navrell schematic at typ, code 8, detector off, inputs terminated, run outside CI)
-.param v_tail=0.22
+* Hold the tail at its working level. The headroom bench finds 0.247 V there at typ in receive
+* mode, code 8, with the drawn tail mirror.
+.param v_tail=0.247
 
 * Supply and reference
 Vdd vdd 0 {vdd}

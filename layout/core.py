@@ -106,7 +106,7 @@ def _tail_mirror_strap(drawing, gates, y, upward=True):
     drawing.rect(GATPOLY, gates[0][0], bottom, gates[-1][1], top)
     middle = (bottom + top) / 2
 
-    # one contact a gate where the gate is wide enough, else one in the middle
+    # contact each gate, or the strap's middle below 0.3 um
     if gates[0][1] - gates[0][0] >= 0.3:
         centres = [(left + right) / 2 for left, right in gates]
     else:
@@ -140,9 +140,9 @@ def draw_tail_mirror():
     single = drawing.pcell("nmos", w=5e-6, l=length * 1e-6, ng=1)
 
     # Place the mirror row on a common centroid
-    # Strip k of the row is at x = 0.88 k, odd strips are vss and even strips tail drains, except strip 32
-    # (iref), the drain of the reference unit at the centre, and strips 0 and 64 (pd). A lone finger needs
-    # a drain strip of its own, so the two sink fingers close the row, one at each end.
+    # The row has 65 strips at a 0.88 um pitch. Odd strips are vss and even ones drain the tail, but the
+    # reference unit sits at the centre on strip 32 and the two sink fingers close the row on strips 0 and 64.
+    # Two fingers that share a drain strip must be one device, so only the row's ends can take a lone finger.
     strips = _tail_mirror_strips(-0.07, 65, length)
     gates = _tail_mirror_gates(-0.07, 64, length)
     drawing.place(single, strips[0] - 0.07, 0)
@@ -221,7 +221,8 @@ def draw_tail_mirror():
     drawing.rect(METAL3, iref_x - 0.35, -0.95, iref_x + 0.35, band + 20.79)
 
     # Place the pMOS mirror on one active, gates shared
-    # Strips 1 and 3 are the pd drains, 5 and 7 the vg drains, even strips vdd.
+    # The drain pairs run pd, vg, vg, pd, so that both halves of the 1:1 mirror share one centroid.
+    # Even strips are vdd.
     mirror_x = 36.0
     pmos = drawing.pcell("pmos", w=20e-6, l=length * 1e-6, ng=4)
     drawing.place(pmos, mirror_x, band)
@@ -229,7 +230,7 @@ def draw_tail_mirror():
     pstrips = _tail_mirror_strips(mirror_x, 9, length)
     middle = _tail_mirror_strap(drawing, _tail_mirror_gates(mirror_x, 8, length), band + 5.18)
     drawing.rect(METAL1, mirror_x - 0.9, middle - 0.15, pstrips[8] - 0.2, middle + 0.15)
-    for strip in (pstrips[1], pstrips[3]):
+    for strip in (pstrips[1], pstrips[7]):
         drawing.rect(METAL1, strip, band + 4.9, strip + 0.16, middle)
 
     # Tie the NWell to vdd
@@ -245,8 +246,8 @@ def draw_tail_mirror():
     for x in taps:
         drawing.via(METAL1, METAL2, x + 0.5, band + 1.3, columns=2, rows=3)
     vg_x = 52.5
-    drawing.rect(METAL2, pstrips[5] - 0.2, band + 2.8, vg_x + 0.35, band + 4.6)
-    _tail_mirror_vias(drawing, [pstrips[5], pstrips[7]], band + 3.7)
+    drawing.rect(METAL2, pstrips[3] - 0.2, band + 2.8, vg_x + 0.35, band + 4.6)
+    _tail_mirror_vias(drawing, [pstrips[3], pstrips[5]], band + 3.7)
 
     # Route pd from the row to the pMOS gates
     drawing.rect(METAL2, 32.0, 6.1, 33.0, band + 5.54)
