@@ -9,8 +9,14 @@
 * The feed pMOS cuts the diode from vdd while the bit is on, and the nMOS pull-downs
 * then hold the nodes at vss.
 
+* The drawn switch is extracted finger by finger, and each finger then carries the gate
+* fringe of a single-gate device (cfrw is divided by ng in the kit's model), which puts
+* about 0.46 fF/um on ap and an, well above what this schematic gives. The strips of a
+* finger add about 0.1 fF/um between ap and an. Bit 3 is sized at the floor set by
+* bank_switch_ron3 at slow_hot, so its off ratio stays above the budget when extracted.
+
 * bit 3
-XM3 ap3 code3 an3 vss sg13_lv_nmos w=27.045u l=0.13u ng=9 ; 3.005 um fingers, the nearest on the kit's 5 nm grid to 27.05u
+XM3 ap3 code3 an3 vss sg13_lv_nmos w=21.8u l=0.13u ng=5 ; ron3 39.5 ohm at slow_hot, extracted
 XF3 feed3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp3 ap3 ap3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap3
 XDn3 an3 an3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp3
@@ -18,7 +24,7 @@ XLp3 ap3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn3 an3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp3
 
 * bit 2
-XM2 ap2 code2 an2 vss sg13_lv_nmos w=12.3u l=0.13u ng=5 ; off ratio 0.097 at fast_cold
+XM2 ap2 code2 an2 vss sg13_lv_nmos w=5.1u l=0.13u ng=3 ; keeps the typ range across 2.27 to 2.61 GHz
 XF2 feed2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp2 ap2 ap2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap2
 XDn2 an2 an2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp2
@@ -26,8 +32,7 @@ XLp2 ap2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn2 an2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp2
 
 * bit 1
-* Narrow fingers trim the diffusion ends, which weigh more on the small switches.
-XM1 ap1 code1 an1 vss sg13_lv_nmos w=5.74u l=0.13u ng=7 ; 0.82 um fingers, the nearest on the kit's 5 nm grid to 5.75u
+XM1 ap1 code1 an1 vss sg13_lv_nmos w=1.83u l=0.13u ng=3 ; same as XM2
 XF1 feed1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp1 ap1 ap1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap1
 XDn1 an1 an1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp1
@@ -35,10 +40,8 @@ XLp1 ap1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn1 an1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp1
 
 * bit 0
-* The PCell draws no contacts on a finger under 0.3 um that is off the 10 nm grid, so the
-* 2.3u of XM0 became 2.25u. The other neighbour, 2.34u, raised the off ratio of bit 0 to
-* 0.0976 (signoff sim of bank_tank at fast_cold, schematic) against 0.0955 for 2.25u.
-XM0 ap0 code0 an0 vss sg13_lv_nmos w=2.25u l=0.13u ng=9 ; 0.25 um fingers, see above
+* Fingers stay at 0.3 um or wider, where the PCell draws its diffusion at the drawn width.
+XM0 ap0 code0 an0 vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ; off ratio 0.096 at fast_cold, extracted
 XF0 feed0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp0 ap0 ap0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap0
 XDn0 an0 an0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp0

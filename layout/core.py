@@ -214,7 +214,7 @@ def draw_bank_switch():
     # Combs are sized for 0.3 V peak a side at 2.44 GHz, which drives 0.52 mA rms through
     # bit 3. The SG13G2 Process Specification (current densities) allows 0.36 mA on a Metal1
     # line up to 0.36 um wide and 1 mA/um above, so bit 3 takes 0.52 um and the others 0.16 um.
-    switches = [(3, 27.045e-6, 9, 0.52), (2, 12.3e-6, 5, 0.16), (1, 5.74e-6, 7, 0.16), (0, 2.25e-6, 9, 0.16)]
+    switches = [(3, 21.8e-6, 5, 0.52), (2, 5.1e-6, 3, 0.16), (1, 1.83e-6, 3, 0.16), (0, 0.55e-6, 1, 0.16)]
 
     # place the bits in bit order
     bits = []
