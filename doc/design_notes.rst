@@ -95,8 +95,8 @@ and their loss cut the Q of the off path to about 3. Minimum pMOS pull-ups were 
 and were worse, because a 10 kohm device gives an off ratio of 0.21 at typ and 0.36 at
 fast_cold. Each bit is now fed through two minimum diode-connected pMOS devices from a
 switched feed, which carry the leakage in subthreshold but add only about 1 nS and 0.27 fF a
-node, and minimum nMOS pull-downs hold the nodes at vss when the bit is on. Every bit now
-meets the off ratio at every corner, and the tank Q at typ rose from 4.62 to 4.82. The
+node, and minimum nMOS pull-downs hold the nodes at vss when the bit is on. Every bit then
+met the off ratio at every corner on the schematic, and the tank Q at typ rose from 4.62 to 4.82. The
 bank_tank bench at typ, run outside CI on commit 26545c8, gives off ratios of 0.202 and
 0.142 for bits 0 and 1 and a tank Q of 4.62; the clean-clone CI run of commit a0002af gives
 0.0967 worst (fast_cold) and 4.82.
@@ -145,3 +145,71 @@ it is still about 1.6 mV below the level seen at the strobe. The threshold betwe
 and code 1 is therefore about 1.9 mV instead of the comparator's 3.2 mV, which the
 detector_threshold bench shows (1.92 mV at typ, clean-clone CI run of commit a0002af). A 100 uA bleed did not change it, because the follower
 gates recover through the clamps rather than through the bleed.
+
+Tail starved at the slow corners
+--------------------------------
+
+The first headroom bench found the tail 37.4 mV above its Vdsat at slow_cold and 9.4 mV
+below it at slow_hot, against 50 mV. The replica that sets the input gates' level leaves the
+tail about 0.22 V, and at 1.08 V the cascodes, at the inputs' width, needed so much Vgs
+that M1 and the tail shared what was left. The cascodes went from 150 um to 225 um, which
+lowers their Vgs, and the headroom resistor XRx from 4 um to 4.5 um, which lifts the tail.
+The tail then had 57.2 mV, M1 116.9 mV and M3 482 mV at slow_cold (headroom bench at
+slow_cold, schematic, run outside CI while designing). With the drawn tail mirror the tail
+has 56.4 mV there (the same bench with the extracted tail mirror at commit 6eca474). At
+slow_hot the tail stays in saturation with 11.9 mV of margin, which the row on every corner
+holds above zero.
+
+Input match too close to its limit at slow_hot
+----------------------------------------------
+
+The first landing met S11 at slow_hot by 1 dB, with the input at about 28 ohm a side, and
+the drawn gate routes were expected to eat that margin. The source coils went from 0.55 nH
+to 0.8 nH, which raises the real part of the input, and the gate coils from 5.8 nH to
+5.55 nH to keep the input resonance where it was. At code 0 at slow_hot S11 went from
+-9.43 dB to -11.35 dB, for 0.8 dB less gain at f_cal (receive-mode scan, tank_scan bench at
+slow_hot, schematic, run outside CI while designing).
+
+Receive power left out the reference current
+--------------------------------------------
+
+The power bench added the reference source's current with the wrong sign, so the receive
+power row printed vdd times the core current alone, 3.450 mW at typ where the row's own
+definition gives 3.570 mW. The bench now feeds iref from a source of its own on the supply
+and adds the two currents. The corner alone sets vdd.
+
+Drawn bank switches lost the off ratio
+--------------------------------------
+
+The bank switches met the off ratio on the schematic (0.0955 worst, at fast_cold), but the
+first drawing gave 0.177 at fast_cold, 0.167 at typ and 0.159 at slow_hot, and moved code 0
+of the stand-in tank from above 2.61 GHz to 2.591 GHz at typ (bank_tank on the extracted
+switches of commit 79cb8be). Three causes were found in the extracted netlist. The extractor
+writes one device a finger, and the kit's model divides the gate fringe capacitance by the
+finger count, so each extracted finger carries the whole fringe. At fast_cold an extracted
+finger shows 0.46 fF per um of width on its outer node against 0.28 fF per um for the
+nine-finger schematic device. The PCell's Metal1 strips add about 0.1 fF per um between ap
+and an, which counts twice under the differential drive. Fingers narrower than 0.3 um get
+wider diffusion under their contacts. The wiring outside the devices adds only 0.5 to 1.3 fF
+a node.
+
+Three attempts followed. Fewer and wider fingers (bit 0 from nine fingers of 0.25 um to three
+of 0.75 um) gave 0.146 at fast_cold, and with every wire removed the same devices still gave
+0.109. Resizing the switches to 16, 6.84, 2.49 and 0.48 um met the off ratio (0.097 at
+fast_cold) but raised the bit 3 on-resistance to 55 ohm at slow_hot, against the 40 ohm of the
+drawn block's own row. The switches kept are 21.8, 5.1, 1.83 and 0.55 um, with bit 3 at that
+row's floor and bits 1 and 2 narrowed so that the typ range still spans 2.27 to 2.61 GHz.
+They give an off ratio of 0.123 at fast_cold, 0.116 at typ and 0.109 at slow_hot, code 0 at
+2.6108 GHz and code 15 at 2.2694 GHz at typ, and a least switch Q of 3.8 at slow_hot, with the
+tank Q 4 to 6% lower (bank_tank on the extracted switches of commit a3b8ad8, outside CI).
+Bit 3 needs about 21.6 um for its on-resistance at slow_hot, and at about 0.8 fF per um it
+then carries about 17 fF a node against the 15.9 fF that an off ratio of 0.10 allows. The
+off ratio stays unmet with these switches, and the row is on the pending list.
+
+Drawn headroom resistor lagged its schematic
+--------------------------------------------
+
+After XRx was lengthened to 4.5 um in the schematic, LVS of the drawn tail mirror failed on
+its length, because the drawing still had 4 um. The drawing now takes 4.5 um, and the tail
+mirror's own bench holds the tail at 0.247 V, the working level with the longer resistor
+(headroom bench at typ, extracted tail mirror), where it had held 0.22 V.
