@@ -28,12 +28,4 @@ XC2 gn sn cap_cmim w=20u l=20u
 XR1 gp vg vss rppd w=0.5u l=20u
 XR2 gn vg vss rppd w=0.5u l=20u
 
-* wire loads
-* gate and drain straps of the 30-finger devices
-XCw1 gp vss cparasitic c=8f
-XCw2 gn vss cparasitic c=8f
-XCw3 d1p vss cparasitic c=5f
-XCw4 d1n vss cparasitic c=5f
-XCw5 outp vss cparasitic c=10f
-XCw6 outn vss cparasitic c=10f
 .ends lna_pair

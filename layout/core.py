@@ -84,8 +84,109 @@ class Drawing:
 
 
 # cascode pair
+def _lna_pair_side(drawing, cells, sign, gate, source, output):
+    """One side of the pair, drawn for x > 0 and mirrored to x < 0 when sign is -1."""
+    def rect(layer, x1, y1, x2, y2):
+        return drawing.rect(layer, sign * x1, y1, sign * x2, y2)
+
+    def port(layer, x1, y1, x2, y2, name):
+        return drawing.port(layer, sign * x1, y1, sign * x2, y2, name)
+
+    def place(cell, x, y):
+        return drawing.place(cell, sign * x, y, mirror=sign < 0)
+
+    def via(bottom, top, x, y, columns=1, rows=1):
+        return drawing.via(bottom, top, sign * x, y, columns, rows)
+
+    left, pitch, edge = 2.5, 0.51, 25.0
+    strips = [left + 0.15 + pitch * k for k in range(31)]
+    fingers = [left + 0.405 + pitch * j for j in range(30)]
+
+    # place input device and cascode
+    place(cells["nmos"], left, 0.0)
+    place(cells["nmos"], left, 6.0)
+
+    # join input drains to cascode sources
+    for x in strips[0::2]:
+        rect(METAL1, x - 0.08, 5.0, x + 0.08, 6.0)
+    rect(METAL1, strips[0] - 0.08, 5.25, strips[-1] + 0.08, 5.75)
+
+    # strap gates beyond the finger ends
+    for bottom, top in ((-0.6, -0.18), (11.18, 11.6)):
+        rect(GATPOLY, fingers[0] - 0.15, bottom, fingers[-1] + 0.15, top)
+        middle = (bottom + top) / 2
+        for x in fingers:
+            rect(CONT, x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
+    rect(METAL1, 1.85, -0.54, fingers[-1] + 0.15, -0.24)
+    rect(METAL1, fingers[0] - 0.15, 11.24, fingers[-1] + 0.15, 11.54)
+
+    # take sources and drains up to Metal2
+    for x in strips[1::2]:
+        via(METAL1, METAL2, x, 2.5, rows=3)
+        via(METAL1, METAL2, x, 8.5, rows=3)
+
+    # carry source and output to the outer edge
+    # Each bus is 1.6 um of Metal2, 3.2 mA at the kit's average DC current density of 2 mA/um, for
+    # the 1.5 mA of one side.
+    rect(METAL2, left + 0.05, 1.7, edge - 2.0, 3.3)
+    port(METAL2, edge - 2.0, 1.7, edge, 3.3, source)
+    rect(METAL2, left + 0.05, 7.7, edge - 2.0, 9.3)
+    port(METAL2, edge - 2.0, 7.7, edge, 9.3, output)
+
+    # tie cascode gates to the supply bus
+    for x in fingers[:-1:4]:
+        via(METAL1, METAL2, x + pitch / 2, 11.39)
+
+    # place gate-source MIM and gate feed
+    place(cells["cmim"], 4.0, -24.4)
+    place(cells["rppd"], 1.95, -24.61)
+
+    # bring the gate up to TopMetal1 and over to the MIM top plate
+    # The route stays short and off the substrate, because every fF to ground on the gate costs S11.
+    via(METAL1, TOPMETAL1, 2.2, -1.6, 2, 2)
+    rect(METAL1, 1.85, -1.91, 2.55, -0.24)
+    rect(TOPMETAL1, 1.15, -6.6, 3.25, -0.55)
+    rect(TOPMETAL1, 1.15, -6.6, 5.3, -4.95)
+    port(TOPMETAL1, 1.15, -3.0, 3.25, -1.0, gate)
+
+    # feed the gate from the resistor top
+    via(METAL1, METAL2, 2.2, -4.33)
+    rect(METAL2, 2.05, -4.43, 2.35, -1.6)
+
+    # join the sources to the MIM bottom plate on Metal5
+    for x in range(7, 18, 2):
+        via(METAL2, METAL5, x, 2.5, 2, 2)
+    rect(METAL5, 6.0, -4.4, 17.5, 3.0)
+
+
 def draw_lna_pair():
     drawing = Drawing("lna_pair")
+    cells = {
+        "nmos": drawing.pcell("nmos", w=150e-6, l=0.13e-6, ng=30),
+        "cmim": drawing.pcell("cmim", w=20e-6, l=20e-6),
+        "rppd": drawing.pcell("rppd", w=0.5e-6, l=20e-6, b=0),
+    }
+
+    # draw the p side and its mirror
+    _lna_pair_side(drawing, cells, -1, "gp", "sp", "outp")
+    _lna_pair_side(drawing, cells, 1, "gn", "sn", "outn")
+
+    # ring the devices with substrate ties
+    row = drawing.pcell("ptap1", w=39.2e-6, l=0.6e-6)
+    column = drawing.pcell("ptap1", w=0.6e-6, l=15.9e-6)
+    drawing.place(row, -19.6, -3.5)
+    drawing.place(row, -19.6, 13.0)
+    for x in (-19.6, -0.3, 19.0):
+        drawing.place(column, x, -2.9)
+    drawing.port(METAL1, -1.0, 13.15, 1.0, 13.45, "vss")
+
+    # run the supply across the top, 1.6 um of Metal2 as the side buses
+    drawing.rect(METAL2, -23.0, 11.2, 23.0, 12.8)
+    drawing.port(METAL2, -1.0, 11.2, 1.0, 12.8, "vdd")
+
+    # join the gate feeds
+    drawing.rect(METAL1, -2.43, -25.04, 2.43, -24.74)
+    drawing.port(METAL1, -0.5, -25.04, 0.5, -24.74, "vg")
     return drawing
 
 
