@@ -1,5 +1,4 @@
 * Cascode pair transconductance
-.param vdd=1.2 f_cal=2.44e9
 .param vg_bias=0.75 i_side=1.5m
 
 Vdd vdd 0 {vdd}
@@ -30,6 +29,7 @@ xdut gp gn sp sn outp outn vg vdd 0 lna_pair
 .csparam fcal = {f_cal}
 
 .control
+set num_threads=1
 op
 let source_v = v(sp)
 print source_v

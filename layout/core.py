@@ -84,6 +84,15 @@ class Drawing:
 
 
 # cascode pair
+# Both devices have 5 um fingers on one pitch. The input sits centred under the cascode's 45
+# fingers, and the ring column stands 0.9 um beyond the cascode.
+PITCH = 0.51
+PAIR = {"pitch": PITCH, "input_fingers": 30, "cascode_fingers": 45, "cascode_left": 2.5,
+        "input_left": 2.5 + 7.5 * PITCH, "mim_left": 2.5 + 7.5 * PITCH - 2.2}
+PAIR["outer"] = PAIR["cascode_left"] + PAIR["cascode_fingers"] * PITCH + 0.3 + 0.9 + 0.6
+PAIR["edge"] = PAIR["outer"] + 1.5
+
+
 def _lna_pair_side(drawing, cells, sign, gate, source, output):
     """One side of the pair, drawn for x > 0 and mirrored to x < 0 when sign is -1."""
     def rect(layer, x1, y1, x2, y2):
@@ -98,47 +107,57 @@ def _lna_pair_side(drawing, cells, sign, gate, source, output):
     def via(bottom, top, x, y, columns=1, rows=1):
         return drawing.via(bottom, top, sign * x, y, columns, rows)
 
-    left, pitch, edge = 2.5, 0.51, 25.0
-    strips = [left + 0.15 + pitch * k for k in range(31)]
-    fingers = [left + 0.405 + pitch * j for j in range(30)]
+    pitch = PAIR["pitch"]
+    cascode_left = PAIR["cascode_left"]
+    input_left = PAIR["input_left"]
+    edge = PAIR["edge"]
+    input_strips = [input_left + 0.15 + pitch * k for k in range(PAIR["input_fingers"] + 1)]
+    input_fingers = [input_left + 0.405 + pitch * j for j in range(PAIR["input_fingers"])]
+    cascode_strips = [cascode_left + 0.15 + pitch * k for k in range(PAIR["cascode_fingers"] + 1)]
+    cascode_fingers = [cascode_left + 0.405 + pitch * j for j in range(PAIR["cascode_fingers"])]
 
     # place input device and cascode
-    place(cells["nmos"], left, 0.0)
-    place(cells["nmos"], left, 6.0)
+    place(cells["input"], input_left, 0.0)
+    place(cells["cascode"], cascode_left, 6.0)
 
     # join input drains to cascode sources
-    for x in strips[0::2]:
-        rect(METAL1, x - 0.08, 5.0, x + 0.08, 6.0)
-    rect(METAL1, strips[0] - 0.08, 5.25, strips[-1] + 0.08, 5.75)
+    # The input sits centred under the wider cascode, so the strap carries at most a sixth of
+    # the side's current sideways, 0.25 mA in 0.5 um of Metal1.
+    for x in input_strips[0::2]:
+        rect(METAL1, x - 0.08, 5.0, x + 0.08, 5.3)
+    for x in cascode_strips[0::2]:
+        rect(METAL1, x - 0.08, 5.7, x + 0.08, 6.0)
+    rect(METAL1, cascode_strips[0] - 0.08, 5.25, cascode_strips[-1] + 0.08, 5.75)
 
     # strap gates beyond the finger ends
-    for bottom, top in ((-0.6, -0.18), (11.18, 11.6)):
+    for fingers, bottom, top in ((input_fingers, -0.6, -0.18), (cascode_fingers, 11.18, 11.6)):
         rect(GATPOLY, fingers[0] - 0.15, bottom, fingers[-1] + 0.15, top)
         middle = (bottom + top) / 2
         for x in fingers:
             rect(CONT, x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
-    rect(METAL1, 1.85, -0.54, fingers[-1] + 0.15, -0.24)
-    rect(METAL1, fingers[0] - 0.15, 11.24, fingers[-1] + 0.15, 11.54)
+    rect(METAL1, 1.85, -0.54, input_fingers[-1] + 0.15, -0.24)
+    rect(METAL1, cascode_fingers[0] - 0.15, 11.24, cascode_fingers[-1] + 0.15, 11.54)
 
     # take sources and drains up to Metal2
-    for x in strips[1::2]:
+    for x in input_strips[1::2]:
         via(METAL1, METAL2, x, 2.5, rows=3)
+    for x in cascode_strips[1::2]:
         via(METAL1, METAL2, x, 8.5, rows=3)
 
     # carry source and output to the outer edge
     # Each bus is 1.6 um of Metal2, 3.2 mA at the kit's average DC current density of 2 mA/um, for
     # the 1.5 mA of one side.
-    rect(METAL2, left + 0.05, 1.7, edge - 2.0, 3.3)
-    port(METAL2, edge - 2.0, 1.7, edge, 3.3, source)
-    rect(METAL2, left + 0.05, 7.7, edge - 2.0, 9.3)
-    port(METAL2, edge - 2.0, 7.7, edge, 9.3, output)
+    rect(METAL2, input_left + 0.05, 1.7, edge - 1.5, 3.3)
+    port(METAL2, edge - 1.5, 1.7, edge, 3.3, source)
+    rect(METAL2, cascode_left + 0.05, 7.7, edge - 1.5, 9.3)
+    port(METAL2, edge - 1.5, 7.7, edge, 9.3, output)
 
     # tie cascode gates to the supply bus
-    for x in fingers[:-1:4]:
+    for x in cascode_fingers[:-1:4]:
         via(METAL1, METAL2, x + pitch / 2, 11.39)
 
     # place gate-source MIM and gate feed
-    place(cells["cmim"], 4.0, -24.4)
+    place(cells["cmim"], PAIR["mim_left"], -24.4)
     place(cells["rppd"], 1.95, -24.61)
 
     # bring the gate up to TopMetal1 and over to the MIM top plate
@@ -146,7 +165,7 @@ def _lna_pair_side(drawing, cells, sign, gate, source, output):
     via(METAL1, TOPMETAL1, 2.2, -1.6, 2, 2)
     rect(METAL1, 1.85, -1.91, 2.55, -0.24)
     rect(TOPMETAL1, 1.15, -6.6, 3.25, -0.55)
-    rect(TOPMETAL1, 1.15, -6.6, 5.3, -4.95)
+    rect(TOPMETAL1, 1.15, -6.6, PAIR["mim_left"] + 1.3, -4.95)
     port(TOPMETAL1, 1.15, -3.0, 3.25, -1.0, gate)
 
     # feed the gate from the resistor top
@@ -154,15 +173,17 @@ def _lna_pair_side(drawing, cells, sign, gate, source, output):
     rect(METAL2, 2.05, -4.43, 2.35, -1.6)
 
     # join the sources to the MIM bottom plate on Metal5
-    for x in range(7, 18, 2):
+    columns = [input_left + 1.8 + 2.0 * k for k in range(7)]
+    for x in columns:
         via(METAL2, METAL5, x, 2.5, 2, 2)
-    rect(METAL5, 6.0, -4.4, 17.5, 3.0)
+    rect(METAL5, columns[0] - 1.0, -4.4, columns[-1] + 1.0, 3.0)
 
 
 def draw_lna_pair():
     drawing = Drawing("lna_pair")
     cells = {
-        "nmos": drawing.pcell("nmos", w=150e-6, l=0.13e-6, ng=30),
+        "input": drawing.pcell("nmos", w=150e-6, l=0.13e-6, ng=30),
+        "cascode": drawing.pcell("nmos", w=225e-6, l=0.13e-6, ng=45),
         "cmim": drawing.pcell("cmim", w=20e-6, l=20e-6),
         "rppd": drawing.pcell("rppd", w=0.5e-6, l=20e-6, b=0),
     }
@@ -172,16 +193,17 @@ def draw_lna_pair():
     _lna_pair_side(drawing, cells, 1, "gn", "sn", "outn")
 
     # ring the devices with substrate ties
-    row = drawing.pcell("ptap1", w=39.2e-6, l=0.6e-6)
+    outer = PAIR["outer"]
+    row = drawing.pcell("ptap1", w=2 * outer * 1e-6, l=0.6e-6)
     column = drawing.pcell("ptap1", w=0.6e-6, l=15.9e-6)
-    drawing.place(row, -19.6, -3.5)
-    drawing.place(row, -19.6, 13.0)
-    for x in (-19.6, -0.3, 19.0):
+    drawing.place(row, -outer, -3.5)
+    drawing.place(row, -outer, 13.0)
+    for x in (-outer, -0.3, outer - 0.6):
         drawing.place(column, x, -2.9)
     drawing.port(METAL1, -1.0, 13.15, 1.0, 13.45, "vss")
 
     # run the supply across the top, 1.6 um of Metal2 as the side buses
-    drawing.rect(METAL2, -23.0, 11.2, 23.0, 12.8)
+    drawing.rect(METAL2, -outer + 0.6, 11.2, outer - 0.6, 12.8)
     drawing.port(METAL2, -1.0, 11.2, 1.0, 12.8, "vdd")
 
     # join the gate feeds
