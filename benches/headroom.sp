@@ -50,13 +50,13 @@ e1s rep_1s 0 xdut.sp 0 1
 e1d rep_1d 0 xdut.xpair.d1p 0 1
 xrep1 rep_1d rep_1g rep_1s 0 sg13_lv_nmos w=150u l=0.13u ng=30
 e3s rep_3s 0 xdut.xpair.d1p 0 1
-e3d rep_3d 0 outp 0 1
+e3d rep_3d 0 xdut.drainp 0 1
 xrep3 rep_3d vdd rep_3s 0 sg13_lv_nmos w=225u l=0.13u ng=45
 
 * Read the quiescent point at the end of a receive-mode transient, because a failed
 * operating point would silently become a transient one.
 .control
-save v(xdut.tail) v(xdut.sp) v(xdut.sn) v(xdut.xpair.d1p) v(xdut.xpair.d1n) v(outp) v(outn) @n.xreptail.nsg13_lv_nmos[vdss] @n.xrep1.nsg13_lv_nmos[vdss] @n.xrep3.nsg13_lv_nmos[vdss]
+save v(xdut.tail) v(xdut.sp) v(xdut.sn) v(xdut.xpair.d1p) v(xdut.xpair.d1n) v(xdut.drainp) v(xdut.drainn) @n.xreptail.nsg13_lv_nmos[vdss] @n.xrep1.nsg13_lv_nmos[vdss] @n.xrep3.nsg13_lv_nmos[vdss]
 tran 100p 200n
 
 * Vds less Vdsat at the end, the worse side of the pair
@@ -65,7 +65,7 @@ let tail_vds = v(xdut.tail)[last]
 let tail_vdsat = @n.xreptail.nsg13_lv_nmos[vdss][last]
 let m1_vds = min(v(xdut.xpair.d1p)[last] - v(xdut.sp)[last], v(xdut.xpair.d1n)[last] - v(xdut.sn)[last])
 let m1_vdsat = @n.xrep1.nsg13_lv_nmos[vdss][last]
-let m3_vds = min(v(outp)[last] - v(xdut.xpair.d1p)[last], v(outn)[last] - v(xdut.xpair.d1n)[last])
+let m3_vds = min(v(xdut.drainp)[last] - v(xdut.xpair.d1p)[last], v(xdut.drainn)[last] - v(xdut.xpair.d1n)[last])
 let m3_vdsat = @n.xrep3.nsg13_lv_nmos[vdss][last]
 let tail_headroom_mv = 1000*(tail_vds - tail_vdsat)
 let m1_headroom_mv = 1000*(m1_vds - m1_vdsat)

@@ -26,20 +26,27 @@ XLdp outp vdd coil l_coil=4.5n
 XLdn outn vdd coil l_coil=4.5n
 
 * tank trim
-* 0.14 pF with the bank's own fixed part puts the tank, seen as the peak of the differential
-* output impedance in receive mode, at 2.641 GHz at code 0 and 2.283 GHz at code 15 at typ
-* (the calibrate bench's receive deck run outside CI at those codes, commit a0002af). The slow
-* corners calibrate to code 0, the top of the range, so the drawn core's extra capacitance
-* there can no longer be trimmed out; the trim is to be refitted after extraction.
-XCtp outp vss cap_cmim w=9.6u l=9.6u
-XCtn outn vss cap_cmim w=9.6u l=9.6u
+* 50 fF a side centres the calibrated codes on the drawn core. With 0.14 pF, the receive gain
+* at f_cal peaked below code 0 at the slow corners and near code 7 at fast_cold (tank_scan
+* outside CI, all three blocks extracted). With 62 fF the tank's zero phase crossed f_cal
+* near code 1.5 at slow_hot and 11.8 at fast_cold, and 50 fF moves both up by about one code.
+XCtp outp vss cap_cmim w=5.7u l=5.7u
+XCtn outn vss cap_cmim w=5.7u l=5.7u
 
 * blocks
-xpair gp gn sp sn outp outn vg vdd vss lna_pair
+xpair gp gn sp sn drainp drainn vg vdd vss lna_pair
 xtail iref tail vg vbn vdd vss tail_mirror
 xbank outp outn code3 code2 code1 code0 vdd vss cap_bank
 xdetector outp outn sense_en det_rst hold det held vbn vdd vss peak_detector
 xcomparator det held strobe sense_en beat vbn vdd vss strongarm
+
+* drain stoppers
+* About 10 ohm between the cascode drains and the tank. The drawn cascodes couple 26 fF from
+* each drain strip to d1, and with it the differential mu sank to 0.9993 from 12 to 20 GHz at
+* slow_hot (stability bench, extracted pair). The resistor damps that loop and costs the
+* 1.5 mA a side only 15 mV.
+XRdp drainp outp vss rsil w=3u l=3u
+XRdn drainn outn vss rsil w=3u l=3u
 
 * wire loads
 * input and output routes between the blocks and the coils

@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+
 ACTIV = (1, 0)
 PSD = (14, 0)
 CONT = (6, 0)
@@ -159,9 +161,24 @@ def measure(paths):
     return figures
 
 
+def drawn_cells(netlist):
+    """The GDS of every cell that the extracted netlist defines, so that the figures belong to
+    exactly the cells under sign-off."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuleError(f"no netlist at {netlist}")
+    names = [line.split()[1] for line in path.read_text().splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if not names:
+        raise RuleError(f"{netlist} defines no cell")
+    return [str(ROOT / "build" / "layout" / f"{name}.gds") for name in names]
+
+
 def main(arguments):
-    if not arguments:
-        raise RuleError("usage: rules.py GDS [GDS ...]")
+    if arguments[:1] == ["--netlist"] and len(arguments) == 2:
+        arguments = drawn_cells(arguments[1])
+    if not arguments or arguments[0].startswith("-"):
+        raise RuleError("usage: rules.py GDS [GDS ...] or rules.py --netlist NETLIST")
     for name, value in measure(arguments).items():
         print(f"{name} = {value:.10g}", flush=True)
 

@@ -150,3 +150,22 @@ def test_garbled_file_fails(tmp_path):
 def test_no_arguments_fail():
     with pytest.raises(rules.RuleError, match="usage"):
         rules.main([])
+
+
+def test_netlist_names_the_cells_measured(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt lna_pair gp gn\n.ends\n.SUBCKT bank_switch ap3 an3\n.ends\n")
+    paths = rules.drawn_cells(netlist)
+    assert [Path(path).name for path in paths] == ["lna_pair.gds", "bank_switch.gds"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="no netlist"):
+        rules.main(["--netlist", str(tmp_path / "absent.spice")])
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing here\n")
+    with pytest.raises(rules.RuleError, match="defines no cell"):
+        rules.main(["--netlist", str(netlist)])
