@@ -2,20 +2,29 @@
 .subckt strongarm det held strobe sense_en beat vbn vdd vss
 
 * Sinks from vbn, gated by sense_en
-* Each sink is built from the w=1u l=0.5u unit (about 10 uA) so that its ratio to the reference,
-* and with it e0, tracks the rppd corners in the opposite direction.
 XMbias1 bias_feed vbn bias_mid1 vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack gives 8 uA at a quarter of the unit mismatch
 XMbias2 bias_mid1 vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
 XMbias3 bias_feed vbn bias_mid2 vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
 XMbias4 bias_mid2 vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
 XSbias bias_p sense_en bias_feed vss sg13_lv_nmos w=2u l=0.13u ng=1 $ switch, drops a few mV at 8 uA
-XMshift1 shift_feed vbn shift_mid1 vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack sets the e0 current
-XMshift2 shift_mid1 vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
-XMshift3 shift_feed vbn shift_mid2 vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
-XMshift4 shift_mid2 vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ unit, 2x2 stack
 XSshift source_p_held sense_en shift_feed vss sg13_lv_nmos w=2u l=0.13u ng=1 $ switch, drops a few mV at 8 uA
 XMsteer_sink steer_feed vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ one unit, only sets the steering level
 XSsteer steer_ref sense_en steer_feed vss sg13_lv_nmos w=2u l=0.13u ng=1 $ switch, drops a few mV at 9 uA
+
+* Shift and inject currents, each a gate-source voltage across an rppd
+* Each loop holds the gate-source voltage of its reference device across its rppd, so e0 is that
+* voltage times the ratio of XRdeg to the rppd and no longer moves with the rppd corner. The reference
+* devices run near their zero temperature coefficient density, where they spread least over the corners.
+XMshift_feed shift_gate bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, 8 uA into the reference device
+XMshift_ref shift_gate shift_top ref_foot vss sg13_lv_nmos w=2u l=2u ng=1 $ 8 uA per square, near zero temperature coefficient
+XRshift shift_top ref_foot vss rppd w=1u l=225u $ about 58 kohm, sets the shift current from the reference voltage
+XMshift shift_feed shift_gate shift_top vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion leaves 0.2 V across it at the low corners
+XMinject_feed inject_gate bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, as XMshift_feed
+XMinject_ref inject_gate inject_top ref_foot vss sg13_lv_nmos w=2u l=2u ng=1 $ as XMshift_ref
+XRinject inject_top ref_foot vss rppd w=1u l=225u $ as XRshift
+XMinject_out inject_diode inject_gate inject_top vss sg13_lv_nmos w=8u l=1u ng=2 $ as XMshift, the loop holds its current near triode
+XMinject_diode inject_diode inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, mirrors the inject current
+XSref_foot ref_foot sense_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ opens both loops when off, its drop is inside them
 
 * pMOS bias line
 XMbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, 1.25 uA per square keeps the copies saturated at 0.12 V
@@ -65,7 +74,7 @@ XMtail_n7 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
 XMtail_n8 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
 
 * nMOS input pair with degeneration
-XMinject source_n_det bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, copies the shift current for the nMOS pair
+XMinject source_n_det inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, copies the shift current for the nMOS pair
 XRdeg_n_det source_n_det tail_n vss rppd w=2u l=2.5u $ about 360 ohm, shorter than the pMOS side for the body effect
 XRdeg_n_held source_n_held tail_n vss rppd w=2u l=2.5u $ matched to the det side
 XMn_det fold_det det source_n_det vss sg13_lv_nmos w=60u l=1u ng=12 $ 60 um2 for 0.7 mV sigma, weak inversion
