@@ -11,18 +11,18 @@ XSshift source_p_held sense_en shift_feed vss sg13_lv_nmos w=2u l=0.13u ng=1 $ s
 XMsteer_sink steer_feed vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ one unit, only sets the steering level
 XSsteer steer_ref sense_en steer_feed vss sg13_lv_nmos w=2u l=0.13u ng=1 $ switch, drops a few mV at 9 uA
 
-* Shift and inject currents, each a gate-source voltage across an rppd
-* Each loop holds the gate-source voltage of its reference device across its rppd, so e0 is that
-* voltage times the ratio of XRdeg to the rppd and no longer moves with the rppd corner. The reference
-* devices run near their zero temperature coefficient density, where they spread least over the corners.
+* Shift and inject references
+* Each loop holds the gate-source voltage of its reference device across an rppd, so e0 follows that
+* voltage and the ratio of XRdeg to the rppd rather than the rppd corner. Give each side its own loop,
+* because two outputs on one rppd split its current by their drain voltages.
 XMshift_feed shift_gate bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, 8 uA into the reference device
-XMshift_ref shift_gate shift_top ref_foot vss sg13_lv_nmos w=2u l=2u ng=1 $ 8 uA per square, near zero temperature coefficient
-XRshift shift_top ref_foot vss rppd w=1u l=225u $ about 58 kohm, sets the shift current from the reference voltage
-XMshift shift_feed shift_gate shift_top vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion leaves 0.2 V across it at the low corners
+XMshift_ref shift_gate shift_top ref_foot vss sg13_lv_nmos w=2u l=2u ng=1 $ one square at 8 uA, near the zero temperature coefficient density
+XRshift shift_top ref_foot vss rppd w=1u l=225u $ about 58 kohm, 7.5 uA from 0.44 V at typ
+XMshift shift_feed shift_gate shift_top vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion, 0.2 V across it is enough at every corner
 XMinject_feed inject_gate bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, as XMshift_feed
 XMinject_ref inject_gate inject_top ref_foot vss sg13_lv_nmos w=2u l=2u ng=1 $ as XMshift_ref
 XRinject inject_top ref_foot vss rppd w=1u l=225u $ as XRshift
-XMinject_out inject_diode inject_gate inject_top vss sg13_lv_nmos w=8u l=1u ng=2 $ as XMshift, the loop holds its current near triode
+XMinject_out inject_diode inject_gate inject_top vss sg13_lv_nmos w=8u l=1u ng=2 $ as XMshift, its loop holds the current at 0.1 V in slow_hot
 XMinject_diode inject_diode inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, mirrors the inject current
 XSref_foot ref_foot sense_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ opens both loops when off, its drop is inside them
 
@@ -74,7 +74,7 @@ XMtail_n7 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
 XMtail_n8 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
 
 * nMOS input pair with degeneration
-XMinject source_n_det inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, copies the shift current for the nMOS pair
+XMinject source_n_det inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, copies the inject reference for the nMOS pair
 XRdeg_n_det source_n_det tail_n vss rppd w=2u l=2.5u $ about 360 ohm, shorter than the pMOS side for the body effect
 XRdeg_n_held source_n_held tail_n vss rppd w=2u l=2.5u $ matched to the det side
 XMn_det fold_det det source_n_det vss sg13_lv_nmos w=60u l=1u ng=12 $ 60 um2 for 0.7 mV sigma, weak inversion
