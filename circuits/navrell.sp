@@ -26,12 +26,13 @@ XLdp outp vdd coil l_coil=4.5n
 XLdn outn vdd coil l_coil=4.5n
 
 * tank trim
-* 50 fF a side centres the calibrated codes on the drawn core. With 0.14 pF, the receive gain
-* at f_cal peaked below code 0 at the slow corners and near code 7 at fast_cold (tank_scan
-* outside CI, all three blocks extracted). With 62 fF the tank's zero phase crossed f_cal
-* near code 1.5 at slow_hot and 11.8 at fast_cold, and 50 fF moves both up by about one code.
-XCtp outp vss cap_cmim w=5.7u l=5.7u
-XCtn outn vss cap_cmim w=5.7u l=5.7u
+* 12 fF a side centres the calibrated codes on the drawn core. The tank's Q of about 4.5
+* leaves the gain at f_cal within 0.1 dB over three codes around its peak, so the search,
+* coming from code 0, stops two to three codes before the peak. With 50 fF the gain peaked
+* near code 2 at slow_hot and the search kept code 0 (calibrate outside CI, all three blocks
+* extracted). 38 fF less moves every corner up by about 48 MHz, between two and three codes.
+XCtp outp vss cap_cmim w=2.78u l=2.78u
+XCtn outn vss cap_cmim w=2.78u l=2.78u
 
 * blocks
 xpair gp gn sp sn drainp drainn vg vdd vss lna_pair

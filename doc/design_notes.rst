@@ -213,3 +213,43 @@ After XRx was lengthened to 4.5 um in the schematic, LVS of the drawn tail mirro
 its length, because the drawing still had 4 um. The drawing now takes 4.5 um, and the tail
 mirror's own bench holds the tail at 0.247 V, the working level with the longer resistor
 (headroom bench at typ, extracted tail mirror), where it had held 0.22 V.
+
+Drawn cascodes pulled the differential mu below 1
+-------------------------------------------------
+
+With the drawn pair extracted, the least differential mu at slow_hot fell from 1.0035 to
+0.9993, flat from 12 to 20 GHz at code 0 (stability bench at slow_hot, outside CI). Each
+cascode's 45 drain strips run beside its source strips in the kit's PCell and couple 26 fF
+from the output to d1, a feedback path that the schematic did not have. The pair's own
+routes could not change it, because the coupling sits inside the PCell. A drain stopper of
+about 10 ohm (rsil, 3 um by 3 um) now sits between each cascode drain and the tank in the
+top. It damps that loop and gives a mu of at least 1.0099 at the four corners (the same
+bench at each corner, outside CI), for 15 mV less drain voltage on the cascode. A 3 ohm
+ideal resistor gave 1.0034, too little margin.
+
+Comparator threshold followed the resistor and transistor corners
+-----------------------------------------------------------------
+
+At the crossings the built-in threshold reached 4.11 mV at ff_wcs_low and fell to 2.32 mV
+at ss_bcs_high, and with it the resolve row failed at both ff_wcs crossings, whose drive of
+3.5 mV lay below the threshold (comparator bench, records configuration of the crossings).
+The threshold is the shift current times the degeneration rppd. The shift current came from
+narrow 1 um copies of the reference's 5 um finger, which moved from about 6.7 uA at ss and
+cold to 8.9 uA at ff and hot, and it did not follow the rppd corner at all. The shift and the
+inject currents now come from two small loops, each holding the gate-source voltage of an
+nMOS near its zero-temperature-coefficient density across its own 58 kohm rppd, so the
+threshold follows a ratio of rppd and that voltage. A first version shared one rppd between
+the two outputs, which split the current by drain voltage (5.75 and 8.41 uA at slow_hot). The
+threshold now lies from 2.71 to 3.32 mV over the four corners and the six crossings, and
+the sense current rises by about 24 uA (comparator bench at each corner, outside CI). The
+recovery threshold with held at 0.6 V rose at slow_cold from 3.96 to 4.43 mV, because the
+reference voltage is highest there, and that row stays on the pending list.
+
+Extraction tripled the calibration time
+---------------------------------------
+
+One calibration transient took 292 CPU-seconds at typ on the schematic and 851 to 893
+CPU-seconds at the four corners with the three blocks extracted (calibrate outside CI, four
+runs sharing the cores). The extractor writes one device a finger, so the pair, the tail and
+the switches bring about 300 PSP transistors where the schematic had about 20, and each
+carries its own junctions and coupling capacitors.
