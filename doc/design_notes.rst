@@ -251,5 +251,5 @@ Extraction tripled the calibration time
 One calibration transient took 292 CPU-seconds at typ on the schematic and 851 to 893
 CPU-seconds at the four corners with the three blocks extracted (calibrate outside CI, four
 runs sharing the cores). The extractor writes one device a finger, so the pair, the tail and
-the switches bring about 300 PSP transistors where the schematic had about 20, and each
-carries its own junctions and coupling capacitors.
+the switches bring 268 transistors where their schematics have 35, and each carries its own
+junctions and coupling capacitors.
