@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
+.PHONY: all rtl layout plot venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
 
 all: rtl layout
 
@@ -21,6 +21,10 @@ $(VVP): rtl/cal_search.sv
 # drawn core, GDS under build/layout
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# picture of the drawn core for the docs
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py doc/core_layout.png
 
 venv: .venv/bin/python
 
