@@ -191,7 +191,7 @@ def main():
     deck.write_text(transient_deck(header, netlist))
     progress("running the calibration transient")
     clock = time.time()
-    run_ngspice(deck, folder / "transient.log", minutes=20)
+    run_ngspice(deck, folder / "transient.log")
     transient_cpu_seconds = sum(os.times()[2:4])
     progress(f"transient took {time.time() - clock:.0f} s, {transient_cpu_seconds:.0f} CPU-s")
     table = measure.read_table(folder / "transient.txt", ["v(done_a)", "v(hold)", "v(xdut.det)"], min_rows=1000)
@@ -206,7 +206,7 @@ def main():
     deck = folder / "receive.sp"
     deck.write_text(receive_deck(header, netlist, code))
     progress(f"running receive mode at code {code}")
-    run_ngspice(deck, folder / "receive.log", minutes=5)
+    run_ngspice(deck, folder / "receive.log")
     names = ["v(inp)", "v(inn)", "i(vtp)", "i(vtn)", "v(outp)", "v(outn)"]
     wide_p, wide_n = (measure.read_table(folder / f"wide_{side}.txt", names, 400) for side in "pn")
     band_p, band_n = (measure.read_table(folder / f"band_{side}.txt", names, 100) for side in "pn")

@@ -85,7 +85,7 @@ def main():
         path = folder / f"sparameters_{code}.sp"
         path.write_text(deck(header, netlist, code))
         progress(f"four-port run at code {code}")
-        run_ngspice(path, folder / f"sparameters_{code}.log", minutes=10)
+        run_ngspice(path, folder / f"sparameters_{code}.log")
         (folder / "sparameters.txt").rename(folder / f"sparameters_{code}.txt")
         table = measure.read_table(folder / f"sparameters_{code}.txt", NAMES, min_rows=50)
         mixed = mixed_mode(table, r_source)

@@ -73,7 +73,7 @@ def main():
     path = folder / "startup.sp"
     path.write_text(deck(header, netlist))
     progress(f"running a {RAMP * 1e9:.0f} ns supply ramp, reset released {WAIT * 1e9:.0f} ns after it")
-    run_ngspice(path, folder / "startup.log", minutes=40)
+    run_ngspice(path, folder / "startup.log")
     table = measure.read_table(folder / "startup.txt", BIAS_NODES + ["v(done_a)"], min_rows=1000)
     time_axis = measure.column(table, "time")
 

@@ -22,7 +22,7 @@ def differential(first, second, name):
 def scan_code(folder, header, netlist, code, f_cal):
     deck = folder / f"receive_{code}.sp"
     deck.write_text(receive_deck(header, netlist, code, noise=False))
-    run_ngspice(deck, folder / f"receive_{code}.log", minutes=5)
+    run_ngspice(deck, folder / f"receive_{code}.log")
     wide_p, wide_n = (measure.read_table(folder / f"wide_{side}.txt", NAMES, 400) for side in "pn")
     band_p, band_n = (measure.read_table(folder / f"band_{side}.txt", NAMES, 100) for side in "pn")
     zout = measure.read_table(folder / "zout.txt", ["v(outp)", "v(outn)"], 400)

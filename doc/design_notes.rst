@@ -253,3 +253,33 @@ CPU-seconds at the four corners with the three blocks extracted (calibrate outsi
 runs sharing the cores). The extractor writes one device a finger, so the pair, the tail and
 the switches bring 268 transistors where their schematics have 35, and each carries its own
 junctions and coupling capacitors.
+
+Detector window followed the load resistors
+-------------------------------------------
+
+At the crossings the detector left its 0.25 to 0.6 V window at both ends: det reached
+0.683 V at the highest peak level at ss_cold_high, and at ss_bcs_low it fell to 0.220 V at
+the lowest compared level with a slope of 23.1 mV/dB (detector_slope bench, records
+configuration of the crossings, outside CI). Both gain stages have rppd loads and tails
+copied from vbn, so each stage's gain follows the resistor corner, and det follows its
+square. At ff_hot_low held also rose 0.27 mV over 1.4 us, from about 0.23 nA of junction
+leakage of the hold switch's pMOS and gate current of its nMOS dummy.
+
+One attempt was made and not kept. The tails took a current of about 0.15 V over an rppd,
+and an off nMOS on held drained the leakage. This met every detector row at ff_hot_low and
+ss_cold_high, but ss_bcs_low still missed (slope 24.5 mV/dB, bottom 0.230 V), and at the
+locked slow_cold corner the slope fell to 24.2 mV/dB and the bottom to 0.242 V, where both
+rows had been met (detector_slope bench on the branch of that attempt, outside CI). A
+current that goes as 1/R brings the gain back only as its square root. A constant-gm bias,
+whose current goes as 1/R squared, is the next step. The crossing misses are on the pending
+list.
+
+Tail left saturation at slow transistors with low resistors
+-----------------------------------------------------------
+
+The headroom bench at ss_bcs_low (ss, 1.08 V, 85 C, bcs resistors) gives the tail 21 mV
+below its Vdsat (records configuration of the crossings, outside CI). The replica sets the
+tail's drain at about 100 uA times the rppd XRx, which is lowest with bcs resistors, while
+the ss tail at 85 C needs its highest Vdsat. A longer XRx would take the same millivolts
+from M1, which has 116 mV against 100 at slow_cold. The miss is on the pending list. A tail
+drain level that follows the tail's own Vdsat, rather than a resistor, would remove it.

@@ -37,13 +37,12 @@ def includes(header, netlist):
     return "\n".join(lines)
 
 
-def run_ngspice(deck_path, log_path, minutes):
-    """Run one deck on one thread, and fail on any simulator error."""
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_path.name} ran past {minutes} minutes") from None
+def run_ngspice(deck_path, log_path):
+    """Run one deck on one thread, and fail on any simulator error.
+
+    The bench's own time-out in the sign-off configuration bounds the run, so that a slow,
+    shared machine never turns a working simulation into a failure here."""
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr
     Path(log_path).write_text(text)
     bad = [line for line in text.splitlines()
