@@ -283,3 +283,18 @@ tail's drain at about 100 uA times the rppd XRx, which is lowest with bcs resist
 the ss tail at 85 C needs its highest Vdsat. A longer XRx would take the same millivolts
 from M1, which has 116 mV against 100 at slow_cold. The miss is on the pending list. A tail
 drain level that follows the tail's own Vdsat, rather than a resistor, would remove it.
+
+Bank range centred on the drawn core
+------------------------------------
+
+With the three blocks extracted and the first trim of 0.14 pF a side, a receive-mode scan
+of every code put the gain peak at f_cal below code 0 at slow_hot and slow_cold, and near
+code 7 at fast_cold (tank_scan at the four corners, outside CI). A trim of 62 fF moved the
+tank's zero phase at f_cal to about code 1.5 at slow_hot and 11.8 at fast_cold, and a trim
+of 50 fF was expected to centre the corners. The calibration then kept code 0 at slow_hot,
+with the gain peak near code 2 (calibrate outside CI). The tank's Q of about 4.5 leaves the
+gain at f_cal within 0.1 dB over three codes around the peak, while the search needs about
+3 mV, or 0.12 dB, to take the next code, so coming from code 0 it stops two to three codes
+before the peak. A trim of 12 fF moves every corner up by another 48 MHz, and the search
+then kept codes 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold) (calibrate at the
+four corners outside CI, commit 1bf42c5).

@@ -4,8 +4,9 @@ Design review
 The design review of the plan lists seven findings, each with the case that fails. Every
 fix went into the plan before the first circuit, and no limit of the specification was
 eased. A second review of the plan added two cases (R2-1 and R2-2), which were taken up
-with the first whole-circuit build. The last column names the rows and runs that cover
-each finding in this build.
+with the first whole-circuit build. A review of the first landing added cases 8 to 10, and
+a review of the plan for the drawn core and the model added cases 11 to 15. The last column
+names the rows and runs that cover each finding in this build.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,66 @@ each finding in this build.
        minimum time is not stated yet, because the supply-ramp start-up run is
        pending. No start input was added.
      - The README's Calibration section. No bench runs the search without the tone.
+   * - 8
+     - The bank range sat off centre. slow_hot and slow_cold calibrated to code 0, the
+       top of the range, and extraction moves every corner further down.
+     - Risks peak_error after extraction
+     - The tank trim in the top, which is not drawn, was refitted on the extracted core.
+       It went from 0.14 pF to 12 fF a side in two steps, because the search stops two
+       to three codes before the gain peak of a tank with a Q near 4.5 (design notes,
+       "Bank range centred on the drawn core").
+     - Row ``calibrated_code``, 1 to 14 at every corner. The calibrations outside CI on
+       commit 1bf42c5 kept codes 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold).
+       The receive-mode scans over all codes are in the records.
+   * - 9
+     - rx_power left out iref, because the reference current was added with the wrong
+       sign.
+     - Wrong figure, row still met
+     - The power bench feeds iref from its own source on the supply and adds both
+       currents. Only the corner sets vdd.
+     - Row ``rx_power`` at typ.
+   * - 10
+     - S11 had 1 dB of margin at slow_hot, with the input at 28 ohm a side, before the
+       gate routes were drawn.
+     - Risks s11_band after extraction
+     - Ls went from 0.55 to 0.8 nH and Lg from 5.8 to 5.55 nH. The drawn pair adds
+       8.7 fF from each gate to ground.
+     - Row s11_band on the extracted core, -10.61 dB worst at slow_hot in the calibration
+       outside CI on commit 1bf42c5.
+   * - 11
+     - A circuit fault in a drawn block never reaches a bench, because the benches
+       simulate the extracted layout.
+     - Planted fault not caught
+     - The first circuit fault is planted in ``cap_bank.sp``, which stays schematic. The
+       layout fault is planted in the drawing script.
+     - Fault ``bank_bit2_three_units`` (bit 2 with three units a side) fails
+       ``bank_step``. Fault ``bank_tie_via_left_out`` (the vias from the bank switches'
+       substrate ties to vss left out) fails LVS. The second circuit fault is pending.
+   * - 12
+     - The model-moving fault had no row to fail, because model_gain is a
+       model-minus-transistor distance.
+     - Planted fault not caught
+     - A ``model_fit`` bench with its own rows, to be built with the model.
+     - Pending (``model`` and ``fault_circuit_model``).
+   * - 13
+     - Centring the bank after drawing would mean redrawing the switches.
+     - Rework
+     - The corners were centred with the top's tank trim only. The switches were resized
+       once after drawing, for the extracted off ratio, not for centring (design notes,
+       "Drawn bank switches lost the off ratio").
+     - Row ``calibrated_code``.
+   * - 14
+     - CI passes 30 minutes, from the number of calibration transients.
+     - Risks the CI time limit
+     - No fault aims at the calibrate bench. The calibrate run's CPU time was measured
+       again on the extracted core.
+     - 840 to 861 CPU-seconds a run at the four corners (calibrate outside CI on commit
+       1bf42c5), against 292 on the schematic. The CI time is recorded in the README.
+       The budget stays on the pending list as ``calibrate_cpu_budget``.
+   * - 15
+     - The bank switch's Q row could not serve as the drawn block's own row.
+     - Core configuration cannot pass
+     - The drawn bank switch's own row is the on-resistance of bit 3.
+     - Row ``bank_switch_ron3`` in ``signoff/core.toml``, with the pair's
+       transconductance row ``pair_gm`` and the tail current row ``tail_mirror_current``.
+
