@@ -13,7 +13,7 @@ from navrell import measure  # noqa: E402
 from navrell.bench import ROOT, BenchError, environment, includes, parameter, progress, report, run_ngspice  # noqa: E402
 
 RAMP = 1e-6
-WAIT = 200e-9
+WAIT = 600e-9
 SEARCH = 1.72e-6
 BIAS_NODES = ["v(xdut.vbn)", "v(xdut.vg)", "v(xdut.tail)"]
 
@@ -75,13 +75,22 @@ def main():
     progress(f"running a {RAMP * 1e9:.0f} ns supply ramp, reset released {WAIT * 1e9:.0f} ns after it")
     run_ngspice(path, folder / "startup.log")
     table = measure.read_table(folder / "startup.txt", BIAS_NODES + ["v(done_a)"], min_rows=1000)
-    time_axis = measure.column(table, "time")
+
+    # drop repeated time points
+    # While the devices turn on during the ramp, ngspice writes some time points more than once,
+    # and the tone measurement needs a rising time axis. The last value at each time is kept.
+    all_times = measure.column(table, "time")
+    rising = np.append(np.diff(all_times) > 0, True)
+    time_axis = all_times[rising]
+
+    def column(name):
+        return measure.column(table, name)[rising]
 
     # bias settling within 1 mV, and the supply current within 1%, before the release
     settles = {}
     for name in BIAS_NODES:
-        settles[name] = settle_time(time_axis, measure.column(table, name), RAMP, RAMP + WAIT, 1e-3)
-    supply = -measure.column(table, "i(vsup)")
+        settles[name] = settle_time(time_axis, column(name), RAMP, RAMP + WAIT, 1e-3)
+    supply = -column("i(vsup)")
     window = (time_axis >= RAMP + WAIT - 20e-9) & (time_axis <= RAMP + WAIT)
     settles["i(vsup)"] = settle_time(time_axis, supply, RAMP, RAMP + WAIT, 0.01 * float(np.mean(supply[window])))
     for name, value in settles.items():
@@ -89,8 +98,8 @@ def main():
 
     # search after the release
     code = chosen_code(table, vdd)
-    tone_gain = measure.tone_gain_db(time_axis, measure.column(table, "v(outp)") - measure.column(table, "v(outn)"),
-                                     measure.column(table, "v(inp)") - measure.column(table, "v(inn)"), f_cal)
+    tone_gain = measure.tone_gain_db(time_axis, column("v(outp)") - column("v(outn)"),
+                                     column("v(inp)") - column("v(inn)"), f_cal)
     report("bias_settle_ns", max(settles.values()) * 1e9)
     report("supply_settle_ns", settles["i(vsup)"] * 1e9)
     report("wait_ns", WAIT * 1e9)

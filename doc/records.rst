@@ -1,0 +1,261 @@
+Records outside CI
+==================
+
+These runs are made once, outside CI, from the configurations in ``records/`` and their
+make targets. Each one simulates the three drawn blocks from their extracted netlists,
+like CI. A figure in this page names its run. Misses are kept, with the reason where one
+is known, and each miss that is not mended is on the pending list.
+
+Corner crossings
+----------------
+
+The specification's ranges cross in corners that CI does not run. ``make crossings`` runs
+``records/crossings.toml``, whose corners are below. Slow and cold at low supply is the
+locked slow_cold corner, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ss_bcs_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_bcs_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ff_wcs_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_wcs_high
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+The whole-circuit benches below come from ``signoff sim records/crossings.toml power
+bank_tank stability headroom`` at each crossing, on commit 93f07b9, with the three drawn
+blocks extracted. A miss is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_bcs_low
+     - ss_bcs_high
+     - ff_wcs_low
+     - ff_wcs_high
+   * - ``rx_power`` (mW)
+     - at most 10
+     - 3.31
+     - 3.89
+     - 3.07
+     - 3.80
+     - 3.39
+     - 4.16
+   * - ``stability``, mu of Sdd
+     - at least 1
+     - 1.0246
+     - 1.0134
+     - 1.0242
+     - 1.0138
+     - 1.0225
+     - 1.0141
+   * - ``stability_cm``, mu of Scc
+     - at least 1
+     - 1.0304
+     - 1.0176
+     - 1.0291
+     - 1.0193
+     - 1.0271
+     - 1.0185
+   * - ``tail_saturated``, tail Vds less Vdsat (mV)
+     - at least 0
+     - 13.5
+     - 113.0
+     - -21.1*
+     - 73.3
+     - 51.6
+     - 148.3
+   * - ``bank_step`` (MHz)
+     - at most 30
+     - 29.59
+     - 27.02
+     - 29.60
+     - 29.43
+     - 27.17
+     - 27.08
+   * - ``bank_off_ratio``
+     - at most 0.10
+     - 0.125*
+     - 0.108*
+     - 0.128*
+     - 0.127*
+     - 0.106*
+     - 0.105*
+   * - ``bank_switch_q``
+     - at least 30
+     - 5.4*
+     - 6.7*
+     - 4.6*
+     - 8.2*
+     - 4.5*
+     - 7.1*
+
+The tail leaves saturation at ss_bcs_low, where the rppd that sets its drain level is
+lowest and its own Vdsat highest (design notes, "Tail left saturation at slow transistors
+with low resistors"). The bank rows miss as they do at the locked corners, and both are on
+the pending list. The calibrate bench, which ``records/crossings.toml`` also holds, was not
+run at the crossings, because one run takes about 850 CPU-seconds on the extracted core.
+
+The comparator and detector figures come from the run logs of the comparator,
+comparator_recovery, detector_slope and detector_threshold benches of ``make crossings`` on
+commit a62703a, whose comparator and detector are those of this build. That run was stopped
+before its calibrate benches ended, because its cascode pair was still the schematic. A miss
+is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_bcs_low
+     - ss_bcs_high
+     - ff_wcs_low
+     - ff_wcs_high
+   * - ``comparator_threshold``, at 0.25 and 0.6 V (mV)
+     - 2 to 4
+     - 2.82, 2.92
+     - 3.12, 3.21
+     - 3.02, 3.32
+     - 3.12, 3.12
+     - 3.21, 2.91
+     - 2.71, 2.71
+   * - ``comparator_resolve`` (ns)
+     - at most 8
+     - 0.72
+     - 0.71
+     - 1.24
+     - 0.70
+     - 0.79
+     - 0.48
+   * - ``comparator_off_current`` (uA)
+     - at most 1
+     - 0.593
+     - 0.060
+     - 0.097
+     - 0.059
+     - 0.594
+     - 0.058
+   * - ``comparator_recovery_low`` (mV)
+     - 2 to 4
+     - 3.29
+     - 3.36
+     - 3.85
+     - 3.43
+     - 3.22
+     - 3.28
+   * - ``comparator_recovery_high`` (mV)
+     - 2 to 4
+     - 3.94
+     - 5.64*
+     - 4.77*
+     - 7.06*
+     - 3.22
+     - 4.13*
+   * - ``detector_slope`` (mV/dB)
+     - at least 25
+     - 23.6*
+     - 29.4
+     - 23.1*
+     - 30.5
+     - 27.8
+     - 30.7
+   * - ``detector_top`` (V)
+     - at most 0.6
+     - 0.421
+     - 0.683*
+     - 0.391
+     - 0.543
+     - 0.499
+     - 0.674*
+   * - ``detector_bottom`` (V)
+     - at least 0.25
+     - 0.2495*
+     - 0.452
+     - 0.220*
+     - 0.337
+     - 0.313
+     - 0.432
+   * - ``detector_droop`` (mV)
+     - at most 0.2
+     - 0.277*
+     - 0.003
+     - 0.169
+     - 0.050
+     - 0.148
+     - 0.045
+   * - ``detector_settle`` (mV)
+     - at most 0.5
+     - 0.014
+     - 0.139
+     - 0.307
+     - 0.520*
+     - 0.028
+     - 0.092
+   * - ``detector_hold_settle`` (mV)
+     - at most 0.5
+     - 0.212
+     - 0.752*
+     - 0.013
+     - 0.381
+     - 0.180
+     - 0.162
+   * - ``detector_reset_margin`` (mV)
+     - at least 0
+     - 19.0
+     - 194.3
+     - 17.9
+     - 115.4
+     - 45.6
+     - 141.6
+   * - ``detector_threshold``, real detector into the comparator (mV)
+     - 2.2 to 3.8
+     - 2.04*
+     - 3.48
+     - 0.42*
+     - no value*
+     - 1.96*
+     - 2.98
+
+At ss_bcs_high the detector_threshold bench saw beat at its first step of 3.45 mV, so the
+threshold lies below the sweep and the row has no value. The comparator figures are those
+of the comparator whose threshold follows an rppd ratio. Before that change the threshold
+reached 4.11 mV at ff_wcs_low and the resolve row failed at both ff_wcs crossings (design
+notes, "Comparator threshold followed the resistor and transistor corners"). The detector's
+misses follow its load resistors (design notes, "Detector window followed the load
+resistors"). The recovery threshold with held at 0.6 V is already on the pending list.

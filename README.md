@@ -20,59 +20,101 @@ with the best code.
 
 ## Results
 
-The figures below come from the `signoff run` of commit a0002af on 2026-12-24, made on
-a clean clone by `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and
-`values.csv`). That run ended `SIGNOFF OPEN` (exit 0), with 33 of the 43 specification
-items passed and every other one on the pending list. Every figure is from the
-schematic, because no block is drawn yet. The calibrate rows show the search and receive
-mode of the whole circuit in one simulation, with the logic in d_cosim.
+The figures below come from the `signoff run` of commit 93f07b9 on 2026-12-24, made on a
+clean clone by `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and
+`values.csv`). That run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0),
+with 37 of the 48 specification items passed and every other one on the pending list.
+Every figure is simulated with the three drawn blocks (pair, tail mirror and bank
+switches) from their extracted netlists, and with the detector, the comparator, the bank
+capacitors, the coils and the top level from their schematics. The `netlist` column of
+`values.csv` reads `schematic` for these figures, because it names a run as extracted only
+when every cell is. The calibrate rows show the search and receive mode of the whole
+circuit in one simulation, with the logic in d_cosim.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| `main_typ`, tone gain after calibration | at least 15 dB | 24.75 | | | | met |
-| `main_corners`, tone gain after calibration | at least 15 dB | 24.75 | 23.48 | 24.29 | 25.72 | met |
-| `gain_2400` | at least 15 dB | 24.76 | 23.48 | 24.23 | 25.35 | met |
-| `gain_2480` | at least 15 dB | 24.73 | 23.51 | 24.40 | 25.95 | met |
-| `nf_band` | at most 5 dB | 3.54 | 4.31 | 3.08 | 2.77 | met |
-| `s11_band` | at most -8 dB | -10.52 | -9.03 | -9.34 | -11.43 | met |
-| `peak_error` | at most 120 MHz | 0 | 5 | 17 | 37 | met |
+| `main_typ`, tone gain after calibration | at least 15 dB | 23.44 | | | | met |
+| `main_corners`, tone gain after calibration | at least 15 dB | 23.44 | 21.99 | 23.04 | 24.26 | met |
+| `gain_2400` | at least 15 dB | 23.25 | 22.00 | 22.93 | 23.80 | met |
+| `gain_2480` | at least 15 dB | 23.50 | 21.99 | 23.14 | 24.49 | met |
+| `nf_band` | at most 5 dB | 3.61 | 4.42 | 3.14 | 2.82 | met |
+| `s11_band` | at most -8 dB | -12.47 | -10.61 | -11.19 | -13.73 | met |
+| `peak_error` | at most 120 MHz | 19 | 1 | 19 | 45 | met |
 | `peak_error_mismatch`, 16 samples at typ | at most 120 MHz | worst 19 | | | | met |
-| `stability`, mu of Sdd | at least 1 | 1.0036 | 1.0031 | 1.0026 | 1.0039 | met |
-| `rx_power` | at most 10 mW | 3.45 | | | | met |
-| `nf_typ` (stretch) | at most 3.5 dB | 3.54 | | | | missed |
+| `stability`, mu of Sdd | at least 1 | 1.0193 | 1.0222 | 1.0135 | 1.0149 | met |
+| `rx_power` | at most 10 mW | 3.62 | | | | met |
+| `nf_typ` (stretch) | at most 3.5 dB | 3.61 | | | | missed |
 | `model_gain`, `iip3_typ` (stretch) | | | | | | pending, no model yet |
 | `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending, not built yet |
 
-The calibrated codes were 5 (typ), 0 (slow_hot and slow_cold) and 9 (fast_cold). One
-calibrate run at typ took 292 CPU-seconds in that run, where eight calibrate runs share
-the cores, above the plan's budget of 3.5 CPU-minutes.
+The calibrated codes were 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold), inside
+the project's row of 1 to 14. One calibrate run took 950 to 1013 CPU-seconds in that run,
+where eight calibrate runs share the cores, against 292 on the schematic and the plan's
+budget of 3.5 CPU-minutes. The whole `.ci/run` took 58 minutes of wall time and 389
+CPU-minutes on 8 cores. The records outside CI ran beside it, at the lowest priority from
+its start and at normal priority for its last 18 minutes, so its wall time is longer than
+that of a run alone.
 
 The project's own rows hold the block budgets of the plan. Worst figure over the corners
 where each row applies:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `stability_cm`, mu of Scc | at least 1 | 1.0047 | slow_cold | met |
-| `bank_step` | at most 30 MHz | 29.34 | fast_cold | met |
-| `bank_top`, `bank_bottom` | 2.61 GHz, 2.27 GHz | 2.6133, 2.2685 | typ | met |
-| `bank_off_ratio` | at most 0.10 | 0.0967 | fast_cold | met |
-| `bank_switch_q` | at least 30 | 13.8 | slow_hot | pending |
-| `comparator_threshold` | 2 to 4 mV | 3.41 | slow_hot | met |
-| `comparator_resolve` | at most 8 ns | 1.33 | slow_hot | met |
-| `comparator_offset`, `comparator_offset_high` | sigma at most 0.7 mV | 0.570, 0.513 | typ, 30 samples | met |
-| `comparator_recovery_low` | 2 to 4 mV | 3.94 | slow_hot | met |
-| `comparator_recovery_high` | 2 to 4 mV | 5.20 | fast_cold | pending |
+| `calibrated_code` | 1 to 14 | 4, 12 | slow_hot, fast_cold | met |
+| `headroom_tail`, `headroom_m1`, `headroom_m3` | 50, 100, 100 mV | 56.4, 116.3, 471.3 | slow_cold | met |
+| `tail_saturated` | at least 0 mV | 11.0 | slow_hot | met |
+| `stability_cm`, mu of Scc | at least 1 | 1.0174 | slow_cold | met |
+| `bank_step` | at most 30 MHz | 29.51 | fast_cold | met |
+| `bank_top`, `bank_bottom` | 2.61 GHz, 2.27 GHz | 2.6108, 2.2694 | typ | met |
+| `bank_off_ratio` | at most 0.10 | 0.1234 | fast_cold | pending |
+| `bank_switch_q` | at least 30 | 3.83 | slow_hot | pending |
+| `comparator_threshold` | 2 to 4 mV | 3.32 | slow_cold | met |
+| `comparator_resolve` | at most 8 ns | 1.38 | slow_cold | met |
+| `comparator_offset`, `comparator_offset_high` | sigma at most 0.7 mV | 0.629, 0.646 | typ, 30 samples | met |
+| `comparator_recovery_low` | 2 to 4 mV | 3.82 | slow_hot | met |
+| `comparator_recovery_high` | 2 to 4 mV | 5.03 | fast_cold | pending |
 | `detector_slope` | at least 25 mV/dB | 25.2 | slow_cold | met |
 | `detector_slope_typ` | at least 30 mV/dB | 32.6 | typ | met |
-| `detector_settle` | at most 0.5 mV | 0.27 | slow_hot | met |
-| `detector_hold_settle` | at most 0.5 mV | 3.04 | slow_cold | pending |
+| `detector_settle` | at most 0.5 mV | 0.29 | slow_cold | met |
+| `detector_hold_settle` | at most 0.5 mV | 3.08 | slow_cold | pending |
 | `detector_droop` | at most 0.2 mV | 0.12 | slow_hot | met |
 | `detector_input_load`, `detector_load_shift` | 25 fF, 2 fF | 9.87, 0.56 | slow_cold | met |
-| `detector_threshold`, real detector into the comparator | 2.2 to 3.8 mV | 1.92 | typ | pending |
+| `detector_threshold`, real detector into the comparator | 2.2 to 3.8 mV | 1.93 | typ | pending |
 
 `signoff/pending` gives the reason for every pending row. The comparator, detector,
-stability and calibrate benches are described in `doc/design_review.rst`, and each design
-failure met so far is in `doc/design_notes.rst`.
+stability and calibrate benches are described in `doc/design_review.rst`, each design
+failure met so far is in `doc/design_notes.rst`, and the runs outside CI (corner
+crossings, mismatch at slow_cold, supply-ramp start-up, receive-mode scans of the bank) are
+in `doc/records.rst`.
+
+## Drawn core
+
+The cascode pair, the tail mirror and the bank switches are drawn by `layout/core.py` from
+the kit's PCells, with the wires as plain rectangles. The pair is mirror-symmetric with each
+cascode stacked on its input device, the tail's 60 fingers sit around the reference on one
+centroid with a dummy at each end, and the four bank switches stand in a row, each between
+its own `ap` and `an` nodes.
+
+![Drawn core: lna_pair, tail_mirror and bank_switch](doc/core_layout.png)
+
+`signoff/core.toml` checks the three cells with the kit's DRC, LVS and extraction with
+capacitance, and holds one row on each block alone. In the clean-clone CI run of commit
+93f07b9 every cell was clean in DRC and matched in LVS, and every row was met (last line
+`SIGNOFF PASS core`). The DRC run leaves out the antenna rules, and the density rules,
+because no cell is marked for them. Areas are 2233.9 um2 (pair), 4765.6 um2 (tail mirror)
+and 394.8 um2 (switches).
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| `pair_gm`, pair transconductance at 2.44 GHz | at least 16 mS | 18.05 | 17.14 | 20.28 | 19.37 |
+| `tail_mirror_current`, tail held at 0.247 V | 2.4 to 3.6 mA | 2.708 | 2.678 | 2.606 | 2.729 |
+| `bank_switch_ron3`, bit 3 on-resistance | at most 40 ohm | 28.6 | 39.5 | 33.1 | 23.0 |
+| `tie_distance`, own LU.b measurement | at most 20 um | 12.0 | | | |
+| `wide_metal_spacing`, own measurement | 0 places | 0 | | | |
+
+Every bench of `signoff/navrell.toml` simulates these three blocks from their extracted
+netlists. The detector, the comparator, the bank capacitors, the coils and the top level
+stay schematic, with the estimated wire loads between the blocks in `navrell.sp`.
 
 ## Getting started
 
@@ -87,7 +129,12 @@ the pinned packages of `requirements.txt`, and the search logic compiled for d_c
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the calibration at the typical corner and prints its figures |
-| `make check` | Runs the unit tests, then `signoff run signoff/navrell.toml`, and prints the pending list |
+| `make layout` | Draws the core from the kit's PCells into `build/layout/` |
+| `make check` | Runs the unit tests, then `signoff run` of `signoff/core.toml` and `signoff/navrell.toml`, and prints the pending list |
+
+The records outside CI have targets of their own, each with its configuration in
+`records/`: `make crossings`, `make mismatch-slow-cold`, `make startup` and
+`make tank-scan`. `make plot` draws `doc/core_layout.png` from the GDS.
 
 `.ci/run` installs what it needs and calls `make check`.
 
@@ -136,13 +183,15 @@ After code 15 the logic drives the best code, drops `sense_en` and raises `done`
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and the top level `navrell.sp` |
+| `layout/` | The drawing script of the core (`core.py`), the own rule measurements (`rules.py`) and the layout picture (`plot.py`) |
+| `records/` | Configurations of the runs outside CI, whose results are in `doc/records.rst` |
 | `rtl/` | The search logic |
-| `benches/` | ngspice decks and the command benches `calibrate.py` and `stability.py` |
+| `benches/` | ngspice decks and the command benches `calibrate.py`, `stability.py`, `tank_scan.py` and `startup.py` |
 | `design/` | Hand equations and first-cut sizing (`lna_design.py`) |
 | `navrell/` | Measurement code used by the benches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, with their own cases in `tests/cases/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, records and the layout picture |
 
 The Python packages named by the specification (numpy, scipy and scikit-rf) are all
 served and pinned in `requirements.txt`.
