@@ -48,6 +48,18 @@ def deck(header, netlist):
     ])
 
 
+def tone_average(time_axis, values, frequency, periods=10):
+    """Mean over the last whole tone periods at each point, on a uniform grid, so that the
+    tone's ripple on the bias nodes does not count as settling."""
+    step = 1 / (frequency * 64)
+    grid = np.arange(time_axis[0], time_axis[-1], step)
+    samples = np.interp(grid, time_axis, values)
+    width = 64 * periods
+    running = np.convolve(samples, np.ones(width) / width, mode="full")[:len(samples)]
+    running[:width] = samples[:width]
+    return grid, running
+
+
 def settle_time(time_axis, values, start, stop, tolerance):
     """Time after start from which values stay within tolerance of their level at stop."""
     window = (time_axis >= start) & (time_axis <= stop)
@@ -89,10 +101,11 @@ def main():
     # bias settling within 1 mV, and the supply current within 1%, before the release
     settles = {}
     for name in BIAS_NODES:
-        settles[name] = settle_time(time_axis, column(name), RAMP, RAMP + WAIT, 1e-3)
-    supply = -column("i(vsup)")
-    window = (time_axis >= RAMP + WAIT - 20e-9) & (time_axis <= RAMP + WAIT)
-    settles["i(vsup)"] = settle_time(time_axis, supply, RAMP, RAMP + WAIT, 0.01 * float(np.mean(supply[window])))
+        grid, level = tone_average(time_axis, column(name), f_cal)
+        settles[name] = settle_time(grid, level, RAMP, RAMP + WAIT, 1e-3)
+    grid, supply = tone_average(time_axis, -column("i(vsup)"), f_cal)
+    window = (grid >= RAMP + WAIT - 20e-9) & (grid <= RAMP + WAIT)
+    settles["i(vsup)"] = settle_time(grid, supply, RAMP, RAMP + WAIT, 0.01 * float(np.mean(supply[window])))
     for name, value in settles.items():
         progress(f"{name} settles {value * 1e9:.1f} ns after the ramp")
 
