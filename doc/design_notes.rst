@@ -298,3 +298,15 @@ gain at f_cal within 0.1 dB over three codes around the peak, while the search n
 before the peak. A trim of 12 fF moves every corner up by another 48 MHz, and the search
 then kept codes 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold) (calibrate at the
 four corners outside CI, commit 1bf42c5).
+
+Start-up bench judged the tone's ripple as settling
+---------------------------------------------------
+
+The first supply-ramp run failed to give a tone gain, because ngspice wrote some time points
+more than once while the devices turned on during the ramp, and the tone measurement needs a
+rising time axis. The bench now keeps the last value at each time. The same run showed the
+tail node still moving at the release of rst_n, whatever the wait, because the tone puts
+about 7 mV peak to peak of ripple at twice f_cal on the tail. Judged raw against 1 mV, the
+tail never settled, and the settling figure was simply the length of the wait. The bench
+now averages each bias node and the supply current over ten tone periods before it judges
+the settling.

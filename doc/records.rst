@@ -259,3 +259,15 @@ reached 4.11 mV at ff_wcs_low and the resolve row failed at both ff_wcs crossing
 notes, "Comparator threshold followed the resistor and transistor corners"). The detector's
 misses follow its load resistors (design notes, "Detector window followed the load
 resistors"). The recovery threshold with held at 0.6 V is already on the pending list.
+
+Receive-mode scans of the bank
+------------------------------
+
+``make tank-scan`` runs ``benches/tank_scan.py`` at the four locked corners. For every code
+it prints the receive gain at f_cal, the offset of the gain peak and of the output
+impedance peak from f_cal, and the worst S11 in the band. These scans set the tank trim
+after extraction (design notes, "Bank range centred on the drawn core"). With the three
+blocks extracted and the first trim of 0.14 pF a side, the gain peak lay below code 0 at the
+slow corners, near code 2 at typ and near code 7 at fast_cold, and S11 was -10.87 dB at
+worst, at code 0 at slow_hot (scans on commit 702e72d). The trim of 12 fF that CI runs was
+then chosen from two calibrations at the four corners, and CI keeps codes 4 to 12.
