@@ -271,3 +271,22 @@ blocks extracted and the first trim of 0.14 pF a side, the gain peak lay below c
 slow corners, near code 2 at typ and near code 7 at fast_cold, and S11 was -10.87 dB at
 worst, at code 0 at slow_hot (scans on commit 702e72d). The trim of 12 fF that CI runs was
 then chosen from two calibrations at the four corners, and CI keeps codes 4 to 12.
+
+Mismatch at slow_cold
+---------------------
+
+The threshold window is tightest at slow_cold, so ``make mismatch-slow-cold`` runs the 16
+mismatch samples of the calibration there (``records/mismatch_slow_cold.toml``). On the
+circuits of commit 93f07b9 every sample kept code 4, and the peak error was 18 MHz in four
+samples, 19 MHz in eleven and 20 MHz in one, against 120 MHz. A sample took 850 to 961
+CPU-seconds, eight at a time on 8 cores.
+
+Supply-ramp start-up
+--------------------
+
+``make startup`` ramps vdd and iref from zero over 1 us at slow_cold, with the tone and the
+clock running, and releases rst_n 600 ns after the ramp ends. Averaged over ten tone
+periods, vbn settled within 1 mV 8 ns after the ramp, vg 324 ns after it and the tail 414 ns
+after it, and the supply current settled within 1% after 110 ns. The search then kept code
+4, the code of the calibration without the ramp, with 23.07 dB of tone gain (commit
+5508fe7).
