@@ -84,8 +84,9 @@ names the rows and runs that cover each finding in this build.
      - At most 3.5 CPU-minutes a calibration run and no planted fault on the
        calibrate bench.
      - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 292
-       CPU-seconds at typ (clean-clone CI run of commit a0002af), listed as
-       ``calibrate_cpu_budget`` in the pending list.
+       CPU-seconds at typ on the schematic (clean-clone CI run of commit a0002af), and
+       950 to 1013 with the drawn blocks extracted (clean-clone CI run of commit
+       93f07b9), listed as ``calibrate_cpu_budget`` in the pending list.
    * - R2-1
      - The tail capacitance gives a negative common-mode input resistance near
        4 GHz, which the differential mu cannot see.
@@ -104,10 +105,12 @@ names the rows and runs that cover each finding in this build.
        With no tone code 0 is kept, at least 170 MHz off.
      - Wrong code in the field
      - Fixed in the user guide: the README's Calibration section states that rst_n
-       must be released only after vdd, iref, clk and the tone have settled. The
-       minimum time is not stated yet, because the supply-ramp start-up run is
-       pending. No start input was added.
-     - The README's Calibration section. No bench runs the search without the tone.
+       must be released only after vdd, iref, clk and the tone have settled, and at
+       least 500 ns after vdd and iref reach their final values. No start input was
+       added.
+     - The README's Calibration section, from the supply-ramp start-up run in the
+       records (tail settled 414 ns after the ramp at slow_cold). No bench runs the
+       search without the tone.
    * - 8
      - The bank range sat off centre. slow_hot and slow_cold calibrated to code 0, the
        top of the range, and extraction moves every corner further down.
@@ -161,8 +164,9 @@ names the rows and runs that cover each finding in this build.
      - Risks the CI time limit
      - No fault aims at the calibrate bench. The calibrate run's CPU time was measured
        again on the extracted core.
-     - 840 to 861 CPU-seconds a run at the four corners (calibrate outside CI on commit
-       1bf42c5), against 292 on the schematic. The CI time is recorded in the README.
+     - 950 to 1013 CPU-seconds a run in the clean-clone CI run of commit 93f07b9, against
+       292 on the schematic. That CI run took 58 minutes of wall time on 8 cores, with the
+       records running beside it, as the README records.
        The budget stays on the pending list as ``calibrate_cpu_budget``.
    * - 15
      - The bank switch's Q row could not serve as the drawn block's own row.
