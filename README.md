@@ -27,8 +27,9 @@ with 37 of the 48 specification items passed and every other one on the pending 
 Every figure is simulated with the three drawn blocks (pair, tail mirror and bank
 switches) from their extracted netlists, and with the detector, the comparator, the bank
 capacitors, the coils and the top level from their schematics. The `netlist` column of
-`values.csv` reads `schematic` for these figures, because it names a run as extracted only
-when every cell is. The calibrate rows show the search and receive mode of the whole
+`values.csv` reads `schematic` for these figures, although the run's notes name only the
+detector, the comparator and the kit buffers as simulated without a layout, and each run's
+`cells.spice` holds the extracted pair (154 transistors, one a finger). The calibrate rows show the search and receive mode of the whole
 circuit in one simulation, with the logic in d_cosim.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
