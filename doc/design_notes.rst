@@ -310,3 +310,22 @@ about 7 mV peak to peak of ripple at twice f_cal on the tail. Judged raw against
 tail never settled, and the settling figure was simply the length of the wait. The bench
 now averages each bias node and the supply current over ten tone periods before it judges
 the settling.
+
+Own time-outs failed the calibration on a loaded machine
+--------------------------------------------------------
+
+The first clean-clone CI run with the extracted core stopped the calibration transients at
+typ with "ran past 20 minutes", because the benches' own helper gave every ngspice run a
+wall-clock limit and the machine was shared with other runs. A calibration on the extracted
+core needs about 15 minutes of a core to itself. The helper now sets no time-out of its own,
+and the calibrate bench's time-out in the sign-off configurations went from 25 to 60
+minutes, so that only the sign-off command bounds a run.
+
+Records ran with the schematic pair
+-----------------------------------
+
+The configurations in ``records/`` list their cells themselves, and the pair's layout key
+was added to only one of them when the pair was drawn. The first crossings, mismatch and
+start-up runs therefore simulated the pair's schematic while the tail mirror and the switches
+were extracted, which the run notes showed. Their whole-circuit figures were thrown away, the
+key was added to every configuration, and the runs in the records are the ones made after.
