@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from calibrate import CORE, DRIVERS, LOGIC, chosen_code  # noqa: E402
+from navrell.calibration import CORE, DRIVERS, LOGIC, chosen_code  # noqa: E402
 from navrell import measure  # noqa: E402
 from navrell.bench import ROOT, BenchError, environment, includes, parameter, progress, report, run_ngspice  # noqa: E402
 

@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from calibrate import excitation, receive_deck  # noqa: E402
+from navrell.calibration import excitation, receive_deck  # noqa: E402
 from navrell import measure  # noqa: E402
 from navrell.bench import BenchError, environment, parameter, progress, report, run_ngspice  # noqa: E402
 
