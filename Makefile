@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout plot venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
+.PHONY: all rtl layout plot curves venv test signoff check typ crossings tank-scan mismatch-slow-cold startup touchstone clean
 
 all: rtl layout
 
@@ -25,6 +25,12 @@ layout:
 # picture of the drawn core for the docs
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py doc/core_layout.png
+
+# datasheet curves from a signoff run of navrell.toml
+RUN ?= build/signoff/navrell/spec
+LABEL ?= signoff run in $(RUN)
+curves: venv
+	$(PYTHON) doc/curves.py $(RUN) --out doc --label "$(LABEL)"
 
 venv: .venv/bin/python
 
@@ -63,6 +69,12 @@ mismatch-slow-cold: rtl layout venv
 
 startup: rtl layout venv
 	$(SIGNOFF) run records/startup.toml --only spec
+
+# four-port S-parameters at CORNER, calibrated there or at CODE, to build/touchstone
+CORNER ?= typ
+CODE ?=
+touchstone: rtl layout venv
+	NAVRELL_CODE=$(CODE) $(SIGNOFF) sim records/touchstone.toml touchstone --corner $(CORNER) --samples 0 --out build/signoff/touchstone_$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -161,3 +161,20 @@ def worst(values, direction):
     if direction not in ("max", "min"):
         raise MeasurementError(f"worst takes 'max' or 'min', not {direction!r}")
     return max(values) if direction == "max" else min(values)
+
+
+def port_admittance(voltages, currents):
+    """Admittance matrix of an N-port from N excitations.
+
+    voltages and currents have the shape (excitations, ports, frequencies), with currents into
+    the ports. Returns (frequencies, ports, ports) with I = Y V at every frequency.
+    """
+    voltages = np.asarray(voltages, dtype=complex)
+    currents = np.asarray(currents, dtype=complex)
+    if voltages.shape != currents.shape or voltages.ndim != 3 or voltages.shape[0] != voltages.shape[1]:
+        raise MeasurementError(f"port data of shapes {voltages.shape} and {currents.shape} are not N excitations of N ports")
+    voltages = np.moveaxis(voltages, -1, 0).transpose(0, 2, 1)
+    currents = np.moveaxis(currents, -1, 0).transpose(0, 2, 1)
+    if np.any(np.abs(np.linalg.det(voltages)) < 1e-30):
+        raise MeasurementError("the excitations are not independent")
+    return currents @ np.linalg.inv(voltages)

@@ -123,3 +123,26 @@ def test_truncated_and_missing_output_fails(tmp_path):
         measure.read_table(tmp_path / "absent.txt", ["v(outp)"])
     with pytest.raises(measure.MeasurementError):
         measure.read_table(CASES / "garbled.txt", ["v(missing)"])
+
+
+def test_port_admittance_of_a_known_two_port():
+    # a 100 ohm series resistor with 50 ohm from port 2 to ground, at two frequencies
+    expected = np.array([[1 / 100, -1 / 100], [-1 / 100, 1 / 100 + 1 / 50]])
+    drives = np.array([[1.0, 0.3], [-0.2, 1.0]])
+    voltages = np.repeat(drives[:, :, None], 2, axis=2)
+    currents = np.einsum("ij,ejf->eif", expected, voltages)
+    admittance = measure.port_admittance(voltages, currents)
+    assert admittance.shape == (2, 2, 2)
+    assert np.allclose(admittance[0], expected)
+    assert np.allclose(admittance[1], expected)
+    # swapped ports give the transposed network, not the same one
+    swapped = measure.port_admittance(voltages[:, ::-1, :], currents[:, ::-1, :])
+    assert np.allclose(swapped[0], expected[::-1, ::-1])
+
+
+def test_port_admittance_needs_independent_excitations():
+    voltages = np.ones((2, 2, 3))
+    with pytest.raises(measure.MeasurementError):
+        measure.port_admittance(voltages, voltages)
+    with pytest.raises(measure.MeasurementError):
+        measure.port_admittance(np.ones((2, 3, 3)), np.ones((2, 3, 3)))
