@@ -1,0 +1,182 @@
+// Search harness
+`timescale 1ns / 1ps
+
+module search_harness #(
+    parameter real PERIOD = 20.0,
+    parameter int  REPORT_CAP = 40
+) (
+    input logic clk,
+    input logic rst_n
+);
+
+    localparam int  SEARCH_CLOCKS = 81;
+    localparam real RESET_LEVEL = 0.1;
+
+    logic [3:0] code;
+    logic       sense_en;
+    logic       det_rst;
+    logic       hold;
+    logic       strobe;
+    logic       done;
+    logic       beat = 1'b0;
+
+    cal_search dut (.*);
+
+    // profile and threshold
+    real level [16];
+    real threshold = 3.0e-3;
+    real held = RESET_LEVEL;
+    int  profile = 0;
+
+    // reference search
+    logic       keep [16];
+    logic [3:0] best;
+
+    // counts
+    int failures = 0;
+    int unknowns = 0;
+    int clocks = 0;
+    int searches = 0;
+    int reported = 0;
+
+    // sequence position, -1 in and just after reset
+    int  index = -1;
+    bit  armed = 1'b0;
+    real preset_time = 0.0;
+
+    function automatic real detector();
+        if (det_rst === 1'b1)
+            return RESET_LEVEL;
+        return level[code];
+    endfunction
+
+    // Sample the detector in the middle of each clock, once the clock edge has passed, so that
+    // a level never reaches C_hold through a code or det_rst change on the same edge.
+    always @(negedge clk)
+        if (hold === 1'b1)
+            held <= detector();
+
+    // comparator
+    always @(posedge strobe)
+        beat <= (detector() - held > threshold);
+
+    // load a profile
+    task automatic set_level(input int k, input real value);
+        level[k] = value;
+    endtask
+
+    task automatic plan(input int number, input real e0, input real offset);
+        real top;
+        profile = number;
+        threshold = e0 + offset;
+
+        // Keep code 0, then each code that beats the kept level by more than the threshold.
+        top = level[0];
+        best = 4'd0;
+        keep[0] = 1'b1;
+        for (int k = 1; k < 16; k++) begin
+            keep[k] = (level[k] - top > e0 + offset);
+            if (keep[k]) begin
+                top = level[k];
+                best = 4'(k);
+            end
+        end
+    endtask
+
+    function automatic void note(input string text);
+        if (reported < REPORT_CAP && index < 0)
+            $display("FAIL profile %0d, before the preset clock: %s", profile, text);
+        else if (reported < REPORT_CAP)
+            $display("FAIL profile %0d, clock %0d: %s", profile, index, text);
+        reported++;
+    endfunction
+
+    function automatic void compare(input string name, input logic [3:0] value, input logic [3:0] plan);
+        if ($isunknown(value)) begin
+            unknowns++;
+            note($sformatf("%s is unknown (%b), plan %0d", name, value, plan));
+        end else if (value != plan) begin
+            failures++;
+            note($sformatf("%s is %0d, plan %0d", name, value, plan));
+        end
+    endfunction
+
+    function automatic void compare_all(input logic [3:0] plan_code, input logic plan_sense, input logic plan_reset,
+                                        input logic plan_hold, input logic plan_strobe, input logic plan_done);
+        compare("code", code, plan_code);
+        compare("sense_en", {3'b000, sense_en}, {3'b000, plan_sense});
+        compare("det_rst", {3'b000, det_rst}, {3'b000, plan_reset});
+        compare("hold", {3'b000, hold}, {3'b000, plan_hold});
+        compare("strobe", {3'b000, strobe}, {3'b000, plan_strobe});
+        compare("done", {3'b000, done}, {3'b000, plan_done});
+    endfunction
+
+    // arm at the first reset
+    always @(negedge rst_n)
+        armed = 1'b1;
+
+    // count clocks of the sequence
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            index <= -1;
+        else
+            index <= index + 1;
+
+    always @(posedge clk)
+        if (rst_n === 1'b1 && index == -1)
+            preset_time = $realtime;
+
+    // check the reset values once the reset has acted
+    always @(negedge rst_n) begin
+        #0.1;
+        if (rst_n !== 1'b1)
+            compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    end
+
+    // check each clock against the plan
+    logic last_reset = 1'b0;
+    logic last_hold = 1'b0;
+
+    always @(negedge clk) begin
+        if (armed) begin
+            clocks++;
+            if (index < 0) begin
+                compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+            end else if (index == 0) begin
+                compare_all(4'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0);
+            end else if (index < SEARCH_CLOCKS) begin : search_clock
+                int k;
+                int step;
+                k = (index - 1) / 5;
+                step = (index - 1) % 5;
+                compare_all(4'(k), 1'b1, step == 1, step == 4 && keep[k], step == 3, 1'b0);
+
+                // Keep C_hold away from the det reset, in this clock and the ones beside it.
+                if (hold === 1'b1 && det_rst === 1'b1) begin
+                    failures++;
+                    note("hold and det_rst high together");
+                end
+                if (index > 1 && ((hold === 1'b1 && last_reset === 1'b1) || (det_rst === 1'b1 && last_hold === 1'b1))) begin
+                    failures++;
+                    note("hold and det_rst high in adjacent clocks");
+                end
+            end else begin
+                compare_all(best, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+            end
+            last_reset = det_rst;
+            last_hold = hold;
+        end
+    end
+
+    // time the search
+    always @(posedge done) begin
+        if (armed && rst_n === 1'b1) begin
+            searches++;
+            if ($realtime - preset_time < SEARCH_CLOCKS * PERIOD - 0.001 || $realtime - preset_time > SEARCH_CLOCKS * PERIOD + 0.001) begin
+                failures++;
+                note($sformatf("done rose %.3f ns after the preset clock began, plan %.3f ns", $realtime - preset_time, SEARCH_CLOCKS * PERIOD));
+            end
+        end
+    end
+
+endmodule
