@@ -39,7 +39,7 @@ module search_harness #(
     int searches = 0;
     int reported = 0;
 
-    // sequence position, -1 in and just after reset
+    // position in the sequence
     int  index = -1;
     bit  armed = 1'b0;
     real preset_time = 0.0;
@@ -56,7 +56,7 @@ module search_harness #(
         if (hold === 1'b1)
             held <= detector();
 
-    // comparator
+    // latch beat on strobe
     always @(posedge strobe)
         beat <= (detector() - held > threshold);
 
@@ -65,7 +65,8 @@ module search_harness #(
         level[k] = value;
     endtask
 
-    task automatic plan(input int number, input real e0, input real offset);
+    // run the reference search
+    task automatic reference(input int number, input real e0, input real offset);
         real top;
         profile = number;
         threshold = e0 + offset;
@@ -91,24 +92,34 @@ module search_harness #(
         reported++;
     endfunction
 
-    function automatic void compare(input string name, input logic [3:0] value, input logic [3:0] plan);
-        if ($isunknown(value)) begin
+    function automatic void compare_code(input logic [3:0] expected);
+        if ($isunknown(code)) begin
             unknowns++;
-            note($sformatf("%s is unknown (%b), plan %0d", name, value, plan));
-        end else if (value != plan) begin
+            note($sformatf("code is unknown (%b), expected %0d", code, expected));
+        end else if (code != expected) begin
             failures++;
-            note($sformatf("%s is %0d, plan %0d", name, value, plan));
+            note($sformatf("code is %0d, expected %0d", code, expected));
         end
     endfunction
 
-    function automatic void compare_all(input logic [3:0] plan_code, input logic plan_sense, input logic plan_reset,
-                                        input logic plan_hold, input logic plan_strobe, input logic plan_done);
-        compare("code", code, plan_code);
-        compare("sense_en", {3'b000, sense_en}, {3'b000, plan_sense});
-        compare("det_rst", {3'b000, det_rst}, {3'b000, plan_reset});
-        compare("hold", {3'b000, hold}, {3'b000, plan_hold});
-        compare("strobe", {3'b000, strobe}, {3'b000, plan_strobe});
-        compare("done", {3'b000, done}, {3'b000, plan_done});
+    function automatic void compare_bit(input string name, input logic value, input logic expected);
+        if ($isunknown(value)) begin
+            unknowns++;
+            note($sformatf("%s is unknown (%b), expected %b", name, value, expected));
+        end else if (value != expected) begin
+            failures++;
+            note($sformatf("%s is %b, expected %b", name, value, expected));
+        end
+    endfunction
+
+    function automatic void compare_all(input logic [3:0] expected_code, input logic expected_sense, input logic expected_reset,
+                                        input logic expected_hold, input logic expected_strobe, input logic expected_done);
+        compare_code(expected_code);
+        compare_bit("sense_en", sense_en, expected_sense);
+        compare_bit("det_rst", det_rst, expected_reset);
+        compare_bit("hold", hold, expected_hold);
+        compare_bit("strobe", strobe, expected_strobe);
+        compare_bit("done", done, expected_done);
     endfunction
 
     // arm at the first reset
@@ -122,6 +133,7 @@ module search_harness #(
         else
             index <= index + 1;
 
+    // mark the preset clock
     always @(posedge clk)
         if (rst_n === 1'b1 && index == -1)
             preset_time = $realtime;
@@ -133,7 +145,7 @@ module search_harness #(
             compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
     end
 
-    // check each clock against the plan
+    // check each clock of the sequence
     logic last_reset = 1'b0;
     logic last_hold = 1'b0;
 
@@ -151,7 +163,7 @@ module search_harness #(
                 step = (index - 1) % 5;
                 compare_all(4'(k), 1'b1, step == 1, step == 4 && keep[k], step == 3, 1'b0);
 
-                // Keep C_hold away from the det reset, in this clock and the ones beside it.
+                // flag hold beside det_rst
                 if (hold === 1'b1 && det_rst === 1'b1) begin
                     failures++;
                     note("hold and det_rst high together");
@@ -171,10 +183,12 @@ module search_harness #(
     // time the search
     always @(posedge done) begin
         if (armed && rst_n === 1'b1) begin
+            real elapsed;
+            elapsed = $realtime - preset_time;
             searches++;
-            if ($realtime - preset_time < SEARCH_CLOCKS * PERIOD - 0.001 || $realtime - preset_time > SEARCH_CLOCKS * PERIOD + 0.001) begin
+            if (elapsed < SEARCH_CLOCKS * PERIOD - 0.001 || elapsed > SEARCH_CLOCKS * PERIOD + 0.001) begin
                 failures++;
-                note($sformatf("done rose %.3f ns after the preset clock began, plan %.3f ns", $realtime - preset_time, SEARCH_CLOCKS * PERIOD));
+                note($sformatf("done rose %.3f ns after the preset clock began, expected %.3f ns", elapsed, SEARCH_CLOCKS * PERIOD));
             end
         end
     end

@@ -40,7 +40,7 @@ module reset_tb #(
         width = uniform(1.0, 6.0);
         for (int k = 0; k < 16; k++)
             harness.set_level(k, 0.25 + 0.30 / (1.0 + ((k - peak) / width) ** 2) + uniform(-2.0e-3, 2.0e-3));
-        harness.plan(profiles, uniform(2.0e-3, 4.0e-3), uniform(-2.1e-3, 2.1e-3));
+        harness.reference(profiles, uniform(2.0e-3, 4.0e-3), uniform(-2.1e-3, 2.1e-3));
         profiles++;
     endtask
 

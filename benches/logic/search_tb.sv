@@ -38,7 +38,7 @@ module search_tb #(
         #(PERIOD / 4) rst_n = 1'b0;
         for (int k = 0; k < 16; k++)
             harness.set_level(k, shape[k]);
-        harness.plan(profiles, e0, offset);
+        harness.reference(profiles, e0, offset);
 
         @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
