@@ -16,7 +16,6 @@ BENCHES = ROOT / "benches" / "logic"
 RANDOM_PROFILES = 400
 SEARCH_RESETS = 60
 RECEIVE_RESETS = 20
-TIME_LIMIT = 600
 
 SEARCH_LINE = re.compile(r"^search_tb profiles (\d+) clocks (\d+) searches (\d+) failures (\d+)$", re.MULTILINE)
 RESET_LINE = re.compile(r"^reset_tb search_resets (\d+) receive_resets (\d+) searches (\d+) clocks (\d+) "
@@ -31,11 +30,10 @@ def tool(name):
 
 
 def run(command, folder, log_name):
-    """Run one build or simulation step in the run folder, and fail on a non-zero exit."""
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{Path(command[0]).name} ran past {TIME_LIMIT} s") from None
+    """Run one build or simulation step in the run folder, and fail on a non-zero exit.
+
+    The bench's own time-out in the sign-off configuration bounds the run."""
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log = folder / log_name
     log.write_text(text)
