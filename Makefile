@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout plot venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
+.PHONY: all rtl layout plot venv test signoff check typ flow crossings tank-scan mismatch-slow-cold startup clean
 
 all: rtl layout
 
@@ -40,6 +40,10 @@ test: venv
 # typical calibration, printed
 typ: rtl venv
 	$(SIGNOFF) sim signoff/navrell.toml calibrate --corner typ --samples 0
+
+# route the search logic through the stock OpenROAD flow
+flow: venv
+	$(SIGNOFF) sim signoff/navrell.toml flow --corner typ
 
 signoff: rtl layout venv
 	$(SIGNOFF) run signoff/core.toml
