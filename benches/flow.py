@@ -101,6 +101,8 @@ def run_flow(work):
             log.write(line)
             if line.startswith("Running "):
                 progress(line.strip())
+            elif "scripts/synth.sh " in line:
+                progress(f"Running {Path(line.split()[1]).name}, synthesis")
     if flow.returncode != 0:
         raise BenchError(f"the flow stopped with exit code {flow.returncode}; see {log_path}")
 
