@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout plot curves venv test signoff check typ logic crossings tank-scan mismatch-slow-cold startup touchstone clean
+.PHONY: all rtl layout plot curves venv test signoff check typ logic flow crossings tank-scan mismatch-slow-cold startup touchstone clean
 
 all: rtl layout
 
@@ -50,6 +50,10 @@ typ: rtl venv
 # search logic bench and reset test
 logic: venv
 	$(SIGNOFF) sim signoff/navrell.toml logic --corner typ
+
+# route the search logic through the stock OpenROAD flow
+flow: venv
+	$(SIGNOFF) sim signoff/navrell.toml flow --corner typ
 
 signoff: rtl layout venv
 	$(SIGNOFF) run signoff/core.toml
