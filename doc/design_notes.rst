@@ -329,3 +329,33 @@ was added to only one of them when the pair was drawn. The first crossings, mism
 start-up runs therefore simulated the pair's schematic while the tail mirror and the switches
 were extracted, which the run notes showed. Their whole-circuit figures were thrown away, the
 key was added to every configuration, and the runs in the records are the ones made after.
+
+Two solver threads an ngspice run
+---------------------------------
+
+ngspice ran its device evaluation on two threads wherever a core was free, so one
+calibration transient took more CPU time than the machine could give it in CI. The first
+200 ns of the typ calibration transient (commit 1154589, run by hand outside CI on an idle
+machine) took 138.7 CPU-seconds in 71.8 s with the default, and 90.1 CPU-seconds in 91.3 s
+with ``num_threads=1``. KLU took 86.9 CPU-seconds, only 4% less, and is not used because it
+breaks ``.noise``. Every configuration now sets ``num_threads=1`` in its ngspice options,
+which reach every deck through the sign-off header.
+
+Logic reset test never reset the search
+---------------------------------------
+
+The first reset test waited for each search to end before it asserted ``rst_n``, so every
+reset meant for the middle of a search landed in receive mode. A reset value left out of
+``strobe`` passed it unnoticed. Each reset is now placed a fixed-seed number of clocks after
+a fresh release, and the test counts where each one lands. The bench fails when too few
+resets fall inside the search.
+
+Router violations with a clean exit
+-----------------------------------
+
+With the detailed router cut to one iteration, the stock flow left eight Metal spacing
+violations and still exited 0, because it stops only on unrouted nets. Its violation report
+is also empty on a clean route, so a cut report looks clean. The flow bench reads the
+router's own count from the route log and requires the report to agree with it. The final
+report prints slacks to two decimals, so a miss under 5 ps reads 0.00 or -0.00. The bench
+fails on any path marked VIOLATED whose slack prints as zero.
