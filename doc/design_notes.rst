@@ -333,7 +333,7 @@ key was added to every configuration, and the runs in the records are the ones m
 Two solver threads an ngspice run
 ---------------------------------
 
-ngspice ran its device evaluation on two threads wherever a core was free, so one
+ngspice ran on two busy threads wherever a core was free, so one
 calibration transient took more CPU time than the machine could give it in CI. The first
 200 ns of the typ calibration transient (commit 1154589, run by hand outside CI on an idle
 machine) took 138.7 CPU-seconds in 71.8 s with the default, and 90.1 CPU-seconds in 91.3 s
