@@ -51,9 +51,9 @@ names the rows and runs that cover each finding in this build.
      - Risks peak_error
      - One preset clock with sense_en, det_rst and hold all high sets both
        capacitors to the reset level.
-     - The calibrate log's held minus det record, and row ``detector_reset_margin``
-       (reset level below the lowest compared det level). The logic bench is not
-       built yet.
+     - The calibrate log's held minus det record, row ``detector_reset_margin``
+       (reset level below the lowest compared det level), and row ``logic_bench``,
+       whose testbench checks the preset clock of every search.
    * - 5
      - With a fixed coil resistance the gain peak lies above the tuned point, with
        the same sign as the search's upward bias.
