@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout plot venv test signoff check typ crossings tank-scan mismatch-slow-cold startup clean
+.PHONY: all rtl layout plot venv test signoff check typ model crossings tank-scan mismatch-slow-cold startup model-records clean
 
 all: rtl layout
 
@@ -41,6 +41,10 @@ test: venv
 typ: rtl venv
 	$(SIGNOFF) sim signoff/navrell.toml calibrate --corner typ --samples 0
 
+# model fitted at typical, printed
+model: layout venv
+	$(SIGNOFF) sim signoff/navrell.toml model_fit --corner typ --samples 0
+
 signoff: rtl layout venv
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/navrell.toml
@@ -63,6 +67,11 @@ mismatch-slow-cold: rtl layout venv
 
 startup: rtl layout venv
 	$(SIGNOFF) run records/startup.toml --only spec
+
+model-records: layout venv
+	for corner in typ slow_hot slow_cold fast_cold typ_cold typ_hot; do \
+		$(SIGNOFF) sim records/model.toml model_records --corner $$corner --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
