@@ -26,7 +26,8 @@ OFFSET_SIGMA_MV = 0.7
 # whose plan budget of 0.8 mV in total is taken here as three sigma.
 LEVEL_SIGMA_MV = 0.8 / 3
 
-BAND_POINTS = (2.400e9, 2.420e9, 2.440e9, 2.460e9, 2.4835e9)
+# band points, named as the band-edge figures of the transistor benches
+BAND_POINTS = {"2400": 2.400e9, "2420": 2.420e9, "2440": 2.440e9, "2460": 2.460e9, "2480": 2.4835e9}
 
 
 def mismatch(fitted, draws=DRAWS, seed=SEED):
@@ -48,7 +49,7 @@ def main():
     nominal = figures.receive(fitted)
     code = nominal["code"]
 
-    # mismatch draws
+    # draw the mismatch
     progress(f"{DRAWS} draws, offset sigma {OFFSET_SIGMA_MV} mV, level sigma {LEVEL_SIGMA_MV:.3f} mV, seed {SEED}")
     codes, errors, offset_errors = mismatch(fitted)
     report("code", code)
@@ -62,14 +63,13 @@ def main():
     for value in np.unique(codes):
         progress(f"code {value}: {np.sum(codes == value)} draws, peak error {errors[codes == value][0]:.0f} MHz")
 
-    # band at the nominal code
+    # sweep the band at the nominal code
     network, tank = fitted.network, fitted.tank
-    band = np.array(BAND_POINTS)
+    band = np.array(list(BAND_POINTS.values()))
     gains = gain_db(network, tank, band, code)
     noise = noise_figure_db(noise_terms(network, tank, fitted.noise, band, code))
     intercepts = np.array([iip3_dbm(network, tank, code, frequency, fitted.a1, fitted.a3) for frequency in band])
-    for frequency, gain, figure, intercept in zip(band, gains, noise, intercepts):
-        label = f"{frequency / 1e6:.0f}"
+    for label, gain, figure, intercept in zip(BAND_POINTS, gains, noise, intercepts):
         report(f"gain_{label}_db", gain)
         report(f"nf_{label}_db", figure)
         report(f"iip3_{label}_dbm", intercept)

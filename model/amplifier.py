@@ -14,24 +14,26 @@ PIN, GATE, SOURCE, OUTPUT = range(4)
 
 
 @dataclass
-class InputNetwork:
+class Amplifier:
     """Half circuit of the amplifier, as a differential signal sees it.
 
     The input pin reaches the gate through Cin and Lg. The input device has Cgs (the
-    gate-source MIM included) and transconductance gm, and its source coil Ls returns to the
-    tail, which is AC ground. The cascode passes cascode_gain of the drain current to the
-    output. c_feedback is what couples the output back to the gate (the cascode's drain to
-    d1 and the input device's Cgd), and r_bias the gate feed resistor. Both coils carry the
-    fixed series loss 2 pi f_cal L / coil_q.
+    gate-source MIM included) and transconductance gm, and its source returns to the tail,
+    which is AC ground, through Ls and r_source_path (the device's own source resistance and
+    routes). The cascode passes cascode_gain of the drain current to the output, a complex
+    share whose phase is the delay through both devices. c_feedback is what couples the output
+    back to the gate (the cascode's drain to d1 and the input device's Cgd), and r_bias the
+    gate feed resistor. Both coils carry the fixed series loss 2 pi f_cal L / coil_q.
     """
 
     c_in: float
     l_gate: float
     l_source: float
+    r_source_path: float
     c_gs: float
     gm: float
     c_feedback: float
-    cascode_gain: float
+    cascode_gain: complex
     r_bias: float
     coil_q: float
     f_cal: float
@@ -45,9 +47,12 @@ class InputNetwork:
         omega = 2 * math.pi * np.asarray(frequency, dtype=float)
         return 1 / (1j * omega * self.c_in) + self.coil_loss(self.l_gate) + 1j * omega * self.l_gate
 
+    def source_resistance(self):
+        return self.coil_loss(self.l_source) + self.r_source_path
+
     def source_impedance(self, frequency):
         omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-        return self.coil_loss(self.l_source) + 1j * omega * self.l_source
+        return self.source_resistance() + 1j * omega * self.l_source
 
 
 def stamp(matrix, first, second, admittance):
@@ -74,7 +79,7 @@ def node_matrix(network, frequency, load=None, source=True):
     stamp(matrix, SOURCE, None, 1 / network.source_impedance(frequency))
     stamp(matrix, GATE, OUTPUT, 1j * omega * network.c_feedback)
 
-    # drain current
+    # add the drain current
     matrix[:, SOURCE, GATE] -= network.gm
     matrix[:, SOURCE, SOURCE] += network.gm
     matrix[:, OUTPUT, GATE] += network.cascode_gain * network.gm
@@ -113,6 +118,11 @@ def output_admittance(network, frequency):
     back = matrix[:, OUTPUT, rest]
     solved = np.linalg.solve(inner, towards[..., None])[..., 0]
     return matrix[:, OUTPUT, OUTPUT] - np.sum(back * solved, axis=-1)
+
+
+def output_impedance(network, tank, frequency, code):
+    """Impedance of one side at the output node, the tank and the amplifier together."""
+    return 1 / (tank.admittance(frequency, code) + _shape(output_admittance(network, frequency), frequency))
 
 
 def loaded_voltages(network, tank, frequency, code):
@@ -167,7 +177,8 @@ def noise_terms(network, tank, noise, frequency, code):
     """Noise factor less one, as named terms, each the output noise of its source over that of
     r_source at T0.
 
-    Lg's and Ls's losses are noise voltages in series with their coils, the drain noise
+    Lg's and Ls's losses are noise voltages in series with their coils (Ls's with the source
+    path's resistance), the drain noise
     leaves the output through the cascode and returns through Ls, the gate feed resistor
     injects a current at the gate, and the tank's noise is 4kT times the real part of its
     admittance at the output node.
@@ -190,10 +201,10 @@ def noise_terms(network, tank, noise, frequency, code):
     currents[:, PIN], currents[:, GATE] = -series, series
     terms["lg_loss"] = heat * network.coil_loss(network.l_gate) * output(currents) / reference
 
-    # Ls loss
+    # Ls loss and source path
     currents = np.zeros((points, 4), dtype=complex)
     currents[:, SOURCE] = coil
-    terms["ls_loss"] = heat * network.coil_loss(network.l_source) * output(currents) / reference
+    terms["ls_loss"] = heat * network.source_resistance() * output(currents) / reference
 
     # input device
     currents = np.zeros((points, 4), dtype=complex)

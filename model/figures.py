@@ -1,15 +1,22 @@
 """Figures of the fitted model"""
 
+import cmath
 import math
 
 import numpy as np
 
-from model.amplifier import gain_db, noise_figure_db, noise_terms
+from model.amplifier import gain_db, noise_figure_db, noise_terms, output_impedance
 from model.calibration import calibrate
 from model.linearity import iip3_dbm
 from navrell.calibration import BAND
 
 BAND_POINTS = 168
+
+
+def impedance_peak(network, tank, code, step=1e6):
+    """Frequency of the greatest output impedance of a code, on a grid of whole steps."""
+    frequency = np.arange(0.75 * tank.f_cal, 1.25 * tank.f_cal, step)
+    return float(frequency[np.argmax(np.abs(output_impedance(network, tank, frequency, code)))])
 
 
 def receive(fit, offset_mv=0.0):
@@ -30,7 +37,7 @@ def receive(fit, offset_mv=0.0):
         "gain_2480_db": float(gain_db(network, tank, BAND[1], code)),
         "gain_2440_db": float(gain_db(network, tank, f_cal, code)),
         "nf_max_db": float(np.max(noise_figure_db(noise_terms(network, tank, fit.noise, band, code)))),
-        "zpeak_error_mhz": abs(tank.peak(code) - f_cal) / 1e6,
+        "zpeak_error_mhz": abs(impedance_peak(network, tank, code) - f_cal) / 1e6,
         "iip3_dbm": iip3_dbm(network, tank, code, f_cal, fit.a1, fit.a3),
     }
     for name, value in terms.items():
@@ -56,7 +63,9 @@ def parameters(fit):
         "cgs_pf": network.c_gs * 1e12,
         "gm_ms": network.gm * 1e3,
         "c_feedback_ff": network.c_feedback * 1e15,
-        "cascode_gain": network.cascode_gain,
+        "r_source_path_ohm": network.r_source_path,
+        "cascode_gain": abs(network.cascode_gain),
+        "cascode_phase_deg": math.degrees(cmath.phase(network.cascode_gain)),
         "r_bias_kohm": network.r_bias / 1e3,
         "drain_noise_pa_rthz": math.sqrt(fit.noise.drain_density) * 1e12,
         "a1_ms": fit.a1 * 1e3,

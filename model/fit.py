@@ -1,5 +1,6 @@
 """Model fit from block simulations"""
 
+import cmath
 import math
 import os
 from dataclasses import dataclass
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from model.amplifier import (GATE, OUTPUT, PIN, SOURCE, InputNetwork, NoiseSources, gain_db, input_share, node_matrix,
+from model.amplifier import (GATE, OUTPUT, PIN, SOURCE, Amplifier, NoiseSources, gain_db, input_share, node_matrix,
                              output_admittance)
 from model.linearity import taylor_coefficients
 from model.tank import CODES, Tank, code_bits
@@ -29,6 +30,9 @@ PAIR_SPAN = 0.2
 COMPARATOR_SWEEP_MV = (1.0, 5.0)
 COMPARATOR_STEP_MV = 0.1
 
+# worst relative error that a fit may leave
+FIT_LIMIT = 0.1
+
 # stand-in tank of the detector slope bench
 R_TANK = 300.0
 C_TANK = 0.4e-12
@@ -38,7 +42,7 @@ C_PIN = 13e-15
 @dataclass
 class Fit:
     tank: Tank
-    network: InputNetwork
+    network: Amplifier
     noise: NoiseSources
     a1: float
     a3: float
@@ -49,7 +53,6 @@ class Fit:
     fifteen_error_ff: float
     tank_error_pct: float
     input_error_pct: float
-    cascode_phase_deg: float
     cpu_seconds: float
 
 
@@ -123,7 +126,7 @@ def read_pair(folder):
     if a1 <= 0:
         raise BenchError(f"the pair's differential transconductance is {a1:g} S, not positive")
 
-    # gate feed resistor, from the current that the drive source carries
+    # read the gate feed resistor from the drive source's current
     feed = np.polynomial.polynomial.polyfit(drive, np.real(measure.column(table, "i(vdrive)")), 1)[1]
     if feed >= 0:
         raise BenchError(f"the drive source's current does not fall with its voltage ({feed:g} S), so no feed resistor is seen")
@@ -170,10 +173,10 @@ def input_deck(header, netlist, vdd):
     ])
 
 
-def input_model(values, coil_q, f_cal, r_source, r_bias):
-    c_in, l_gate, l_source, c_gs, gm, c_feedback = values
-    return InputNetwork(c_in * 1e-12, l_gate * 1e-9, l_source * 1e-9, c_gs * 1e-12, gm * 1e-3, c_feedback * 1e-15, 1.0,
-                        r_bias, coil_q, f_cal, r_source)
+def input_model(values, gm, coil_q, f_cal, r_source, r_bias):
+    c_in, l_gate, l_source, r_source_path, c_gs, c_feedback = values
+    return Amplifier(c_in * 1e-12, l_gate * 1e-9, l_source * 1e-9, r_source_path, c_gs * 1e-12, gm, c_feedback * 1e-15, 1.0,
+                     r_bias, coil_q, f_cal, r_source)
 
 
 def inner_voltages(network, frequency, pin, output):
@@ -186,17 +189,17 @@ def inner_voltages(network, frequency, pin, output):
     return solved[:, 0], solved[:, 1]
 
 
-def fit_input(frequency, runs, coil_q, f_cal, r_source, r_bias):
-    """Cin, Lg, Ls, Cgs, gm and the feedback capacitance from runs with the output shorted
-    and open.
+def fit_input(frequency, runs, gm, coil_q, f_cal, r_source, r_bias):
+    """Cin, Lg, Ls, the source path's resistance, Cgs and the feedback capacitance from runs
+    with the output shorted and open.
 
-    Each run gives the half circuit's pin voltage and current, gate and source voltages and
-    output voltage. The model takes the pin and output voltages as they were simulated and
-    predicts the pin current and the gate and source voltages, with relative residuals so
-    that every curve weighs alike.
+    gm is the pair's own, from its transfer sweep. Each run gives the half circuit's pin
+    voltage and current, gate and source voltages and output voltage. The model takes the pin
+    and output voltages as they were simulated and predicts the pin current and the gate and
+    source voltages, with relative residuals so that every curve weighs alike.
     """
     def residuals(values):
-        network = input_model(values, coil_q, f_cal, r_source, r_bias)
+        network = input_model(values, gm, coil_q, f_cal, r_source, r_bias)
         parts = []
         for run in runs:
             gate, source = inner_voltages(network, frequency, run["pin"], run["output"])
@@ -206,13 +209,15 @@ def fit_input(frequency, runs, coil_q, f_cal, r_source, r_bias):
         joined = np.concatenate(parts)
         return np.concatenate([joined.real, joined.imag])
 
-    start = np.array([5.4, 5.55, 0.8, 0.9, 18.0, 5.0])
+    start = np.array([5.4, 5.55, 0.8, 1.0, 0.9, 5.0])
     found = optimize.least_squares(residuals, start, bounds=(start / 10, start * 10), x_scale=start, xtol=1e-12,
                                    ftol=1e-12)
     if not found.success:
         raise BenchError(f"the input network fit did not converge: {found.message}")
     worst = float(np.max(np.abs(residuals(found.x))))
-    return input_model(found.x, coil_q, f_cal, r_source, r_bias), worst
+    if worst > FIT_LIMIT:
+        raise BenchError(f"the input network model misses the measured curves by up to {100 * worst:.1f}%")
+    return input_model(found.x, gm, coil_q, f_cal, r_source, r_bias), worst
 
 
 def input_run(path, frequency=None):
@@ -230,26 +235,25 @@ def input_run(path, frequency=None):
 
 
 def cascode_share(network, frequency, shorted):
-    """Share of the input device's drain current that leaves the shorted output, its magnitude
-    and mean phase within 10% of f_cal. The current that c_feedback carries from the gate is
-    taken out first."""
+    """Share of the input device's drain current that leaves the shorted output, averaged
+    within 10% of f_cal. The current that c_feedback carries from the gate is taken out first."""
     omega = 2 * math.pi * frequency
     near = np.abs(frequency - network.f_cal) <= 0.1 * network.f_cal
     feedback = 1j * omega * network.c_feedback * shorted["gate"]
     share = (feedback - shorted["shorted"]) / (network.gm * (shorted["gate"] - shorted["source"]))
-    return float(np.mean(np.abs(share[near]))), float(np.degrees(np.mean(np.angle(share[near]))))
+    return complex(np.mean(share[near]))
 
 
-def read_input(folder, f_cal, coil_q, r_source, r_bias):
+def read_input(folder, gm, f_cal, coil_q, r_source, r_bias):
     frequency, shorted = input_run(folder / "input_short.txt")
     _, opened = input_run(folder / "input_open.txt", frequency)
     if np.max(np.abs(shorted["output"] / shorted["pin"])) > 1e-3:
         raise BenchError("the shorted outputs still swing")
     if np.min(np.abs(opened["output"] / opened["pin"])) < 1:
         raise BenchError("the open outputs swing less than the input")
-    network, worst = fit_input(frequency, (shorted, opened), coil_q, f_cal, r_source, r_bias)
-    network.cascode_gain, phase = cascode_share(network, frequency, shorted)
-    return network, worst, phase
+    network, worst = fit_input(frequency, (shorted, opened), gm, coil_q, f_cal, r_source, r_bias)
+    network.cascode_gain = cascode_share(network, frequency, shorted)
+    return network, worst
 
 
 # tank
@@ -300,11 +304,13 @@ def fit_tank(frequency, admittances, f_cal, coil_q):
         return sum(np.sum(np.abs(rest(inductance_nh * 1e-9, admittance)[2]) ** 2) for admittance in admittances.values())
 
     found = optimize.minimize_scalar(cost, bounds=(1.0, 20.0), method="bounded", options={"xatol": 1e-6})
-    if not found.success:
-        raise BenchError(f"the tank fit did not converge: {found.message}")
+    if not found.success or not 1.01 < found.x < 19.9:
+        raise BenchError(f"the tank fit did not converge inside 1 to 20 nH: {found.message}, {found.x:.3f} nH")
     inductance = found.x * 1e-9
     parts = {code: rest(inductance, admittance) for code, admittance in admittances.items()}
     worst = max(float(np.max(np.abs(error))) for _, _, error in parts.values())
+    if worst > FIT_LIMIT:
+        raise BenchError(f"the tank model misses the measured impedance by up to {100 * worst:.1f}%")
 
     c_zero, g_zero, _ = parts[0]
     c_bits = tuple(parts[1 << bit][0] - c_zero for bit in range(4))
@@ -492,25 +498,28 @@ def fit(folder, header, netlist):
     coil_q = parameter("coil_q")
     r_source = parameter("r_source")
 
+    # fit the pair, then the input network, then the tank
     simulate(folder, "pair", pair_deck(header, netlist, vdd, f_cal))
     a1, a3, r_bias, drain_density = read_pair(folder)
     simulate(folder, "input", input_deck(header, netlist, vdd))
-    network, input_error, cascode_phase = read_input(folder, f_cal, coil_q, r_source, r_bias)
+    network, input_error = read_input(folder, a1, f_cal, coil_q, r_source, r_bias)
     simulate(folder, "tank", tank_deck(header, netlist, vdd))
     tank, fifteen, tank_error = read_tank(folder, network, f_cal, coil_q)
 
-    # tone of the best code at the tank pins, where the search's close calls are made
+    # find the tone of the best code at the tank pins, where the search's close calls are made
     emf = math.sqrt(8 * 2 * r_source * 1e-3 * 10 ** (parameter("p_cal_dbm") / 10)) / 2
     best = max(range(CODES), key=lambda code: gain_db(network, tank, f_cal, code))
     share = abs(complex(input_share(network, tank, f_cal, best)))
     amplitude = emf * share * 10 ** (gain_db(network, tank, f_cal, best) / 20)
+
+    # measure the detector slope there, then e0 at that det level
     simulate(folder, "detector", detector_deck(header, netlist, vdd, f_cal, f_clk, amplitude / 10 ** (1 / 20), amplitude))
     slope, det_level = read_detector(folder, f_cal, f_clk)
     simulate(folder, "comparator", comparator_deck(header, netlist, vdd, f_clk, det_level))
     e0, band = read_comparator(folder, vdd)
 
     result = Fit(tank, network, NoiseSources(drain_density, parameter("temp")), a1, a3, slope, e0, band, det_level,
-                 fifteen, 100 * tank_error, 100 * input_error, cascode_phase, sum(os.times()[:4]) - started)
+                 fifteen, 100 * tank_error, 100 * input_error, sum(os.times()[:4]) - started)
     for line in describe(result, amplitude):
         progress(line)
     return result
@@ -524,9 +533,10 @@ def describe(result, amplitude):
         f"tank: Ld {tank.inductance * 1e9:.4f} nH, C at code 0 {tank.c_fixed * 1e15:.2f} fF, bits {bits} fF a side",
         f"tank: G at code 0 {tank.g_fixed * 1e6:.1f} uS, bits {losses} uS, code 15 off superposition by "
         f"{result.fifteen_error_ff:+.4f} fF, worst impedance error {result.tank_error_pct:.2f}%",
-        f"input: Cin {network.c_in * 1e12:.3f} pF, Lg {network.l_gate * 1e9:.3f} nH, Ls {network.l_source * 1e9:.3f} nH, "
-        f"Cgs {network.c_gs * 1e12:.4f} pF, gm {network.gm * 1e3:.2f} mS, feedback {network.c_feedback * 1e15:.3f} fF, "
-        f"cascode {network.cascode_gain:.4f} at {result.cascode_phase_deg:+.2f} deg, worst error {result.input_error_pct:.2f}%",
+        f"input: Cin {network.c_in * 1e12:.3f} pF, Lg {network.l_gate * 1e9:.3f} nH, Ls {network.l_source * 1e9:.3f} nH "
+        f"with {network.r_source_path:.2f} ohm in the source path, Cgs {network.c_gs * 1e12:.4f} pF, "
+        f"feedback {network.c_feedback * 1e15:.3f} fF, worst error {result.input_error_pct:.2f}%",
+        f"cascode: {abs(network.cascode_gain):.4f} of gm {network.gm * 1e3:.3f} mS at {math.degrees(cmath.phase(network.cascode_gain)):+.2f} deg",
         f"pair: a1 {result.a1 * 1e3:.3f} mS, a3 {result.a3 * 1e3:.3f} mA/V^3, gate feed {network.r_bias:.0f} ohm, "
         f"drain noise {math.sqrt(result.noise.drain_density) * 1e12:.3f} pA/rtHz",
         f"detector: {result.slope_mv_db:.3f} mV/dB at {amplitude * 1e3:.1f} mV a side, det {result.det_level_v:.4f} V",

@@ -19,10 +19,10 @@ F_CAL = 2.44e9
 
 
 def network(**changes):
-    values = dict(c_in=5.4e-12, l_gate=5.55e-9, l_source=0.8e-9, c_gs=0.85e-12, gm=20e-3, c_feedback=0.0,
-                  cascode_gain=0.8, r_bias=1e15, coil_q=6.0, f_cal=F_CAL, r_source=50.0)
+    values = dict(c_in=5.4e-12, l_gate=5.55e-9, l_source=0.8e-9, r_source_path=1.5, c_gs=0.85e-12, gm=20e-3,
+                  c_feedback=0.0, cascode_gain=0.8, r_bias=1e15, coil_q=6.0, f_cal=F_CAL, r_source=50.0)
     values.update(changes)
-    return amplifier.InputNetwork(**values)
+    return amplifier.Amplifier(**values)
 
 
 def plain_tank(**changes):
@@ -108,7 +108,7 @@ def test_noise_terms_of_the_hand_equations():
     noise = amplifier.NoiseSources(density, 16.85)
     terms = amplifier.noise_terms(amp, tank, noise, frequency, 8)
     assert np.allclose(terms["lg_loss"], amp.coil_loss(amp.l_gate) / 50, rtol=1e-9)
-    assert np.allclose(terms["ls_loss"], amp.coil_loss(amp.l_source) / 50, rtol=1e-9)
+    assert np.allclose(terms["ls_loss"], (amp.coil_loss(amp.l_source) + 1.5) / 50, rtol=1e-9)
     around = 50 + amp.series_impedance(frequency) + amp.source_impedance(frequency)
     expected = density * np.abs(1 + 1j * omega * amp.c_gs * around) ** 2 / (4 * amplifier.BOLTZMANN * 290 * 50 * amp.gm ** 2)
     assert np.allclose(terms["input_device"], expected, rtol=1e-9)
@@ -186,7 +186,7 @@ def test_taylor_coefficients_of_a_known_polynomial():
 def test_iip3_referred_to_the_source():
     print("gate behind r_source and Cgs alone, |v_gs / e| = 1 / sqrt(2)")
     c_gs = 1 / (2 * math.pi * F_CAL * 50)
-    amp = network(c_in=1.0, l_gate=1e-18, l_source=1e-18, c_gs=c_gs, gm=1e-9, coil_q=1e9)
+    amp = network(c_in=1.0, l_gate=1e-18, l_source=1e-18, r_source_path=0.0, c_gs=c_gs, gm=1e-9, coil_q=1e9)
     transfer = abs(complex(amplifier.source_transfer(amp, plain_tank(), F_CAL, 8)))
     assert transfer == pytest.approx(1 / math.sqrt(2), rel=1e-6)
     a1, a3 = 20e-3, -0.1
@@ -218,14 +218,14 @@ def synthetic_run(amp, frequency, load):
 
 def test_input_fit_recovers_a_known_network():
     print("input network with 4 fF of feedback, shorted and loaded by a tank")
-    truth = network(c_in=5.2e-12, l_gate=5.6e-9, l_source=0.62e-9, c_gs=0.84e-12, gm=22e-3, c_feedback=4e-15,
-                    cascode_gain=0.78, r_bias=10e3)
+    truth = network(c_in=5.2e-12, l_gate=5.6e-9, l_source=0.73e-9, r_source_path=1.4, c_gs=0.84e-12, gm=17e-3,
+                    c_feedback=4e-15, cascode_gain=1.01 * np.exp(-0.3j), r_bias=10e3)
     frequency = np.linspace(2.2e9, 2.7e9, 51)
     shorted = synthetic_run(truth, frequency, 1e6)
     opened = synthetic_run(truth, frequency, plain_tank().admittance(frequency, 8))
-    found, worst = fit.fit_input(frequency, (shorted, opened), 6.0, F_CAL, 50.0, 10e3)
+    found, worst = fit.fit_input(frequency, (shorted, opened), 17e-3, 6.0, F_CAL, 50.0, 10e3)
     assert worst < 1e-6
-    for name in ("c_in", "l_gate", "l_source", "c_gs", "gm", "c_feedback"):
+    for name in ("c_in", "l_gate", "l_source", "r_source_path", "c_gs", "c_feedback"):
         assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-4), name
 
 
@@ -253,7 +253,7 @@ def test_missing_simulator_output_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         fit.read_pair(tmp_path)
     with pytest.raises(measure.MeasurementError):
-        fit.read_input(tmp_path, F_CAL, 6.0, 50.0, 10e3)
+        fit.read_input(tmp_path, 17e-3, F_CAL, 6.0, 50.0, 10e3)
     with pytest.raises(measure.MeasurementError):
         fit.read_tank(tmp_path, network(), F_CAL, 6.0)
     with pytest.raises(measure.MeasurementError):
@@ -273,7 +273,7 @@ def test_garbled_simulator_output_fails(tmp_path, case):
     with pytest.raises(measure.MeasurementError):
         fit.read_pair(tmp_path)
     with pytest.raises(measure.MeasurementError):
-        fit.read_input(tmp_path, F_CAL, 6.0, 50.0, 10e3)
+        fit.read_input(tmp_path, 17e-3, F_CAL, 6.0, 50.0, 10e3)
     with pytest.raises(measure.MeasurementError):
         fit.read_detector(tmp_path, F_CAL, 50e6)
     with pytest.raises(measure.MeasurementError):
@@ -323,8 +323,8 @@ def test_pair_reader_of_known_currents(tmp_path):
 
 
 def test_input_reader_of_a_known_network(tmp_path):
-    truth = network(c_in=5.2e-12, l_gate=5.6e-9, l_source=0.62e-9, c_gs=0.84e-12, gm=22e-3, c_feedback=4e-15,
-                    cascode_gain=0.78, r_bias=10e3)
+    truth = network(c_in=5.2e-12, l_gate=5.6e-9, l_source=0.73e-9, r_source_path=1.4, c_gs=0.84e-12, gm=17e-3,
+                    c_feedback=4e-15, cascode_gain=1.01 * np.exp(-0.3j), r_bias=10e3)
     frequency = np.linspace(2.2e9, 2.7e9, 101)
     for name, load in (("input_short.txt", 1e6), ("input_open.txt", plain_tank().admittance(frequency, 8))):
         run = synthetic_run(truth, frequency, load)
@@ -337,11 +337,10 @@ def test_input_reader_of_a_known_network(tmp_path):
         for node, value in list(columns.items()):
             columns[node.replace("p)", "n)")] = -value
         write_table(tmp_path / name, ("frequency", frequency), columns)
-    found, worst, phase = fit.read_input(tmp_path, F_CAL, 6.0, 50.0, 10e3)
+    found, worst = fit.read_input(tmp_path, 17e-3, F_CAL, 6.0, 50.0, 10e3)
     assert worst < 1e-6
-    assert found.gm == pytest.approx(22e-3, rel=1e-4)
-    assert found.cascode_gain == pytest.approx(0.78, rel=1e-4)
-    assert phase == pytest.approx(0, abs=1e-3)
+    assert found.l_source == pytest.approx(0.73e-9, rel=1e-4)
+    assert abs(found.cascode_gain - truth.cascode_gain) < 1e-6
 
 
 def test_detector_reader_of_a_known_slope(tmp_path):
