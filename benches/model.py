@@ -13,12 +13,12 @@ from navrell.bench import BenchError, environment, progress, report  # noqa: E40
 def main():
     folder, header, netlist = environment()
 
-    # model at the corner
+    # fit and calibrate the model
     fitted = fit.fit(folder, header, netlist)
     model = figures.receive(fitted)
     progress(f"model keeps code {model['code']} with {model['gain_2440_db']:.3f} dB at f_cal")
 
-    # transistors' calibration in its own folder, so that no file of the fit is reused
+    # calibrate the transistors in a folder of their own, so that no file of the fit is reused
     whole = folder / "calibrate"
     whole.mkdir(exist_ok=True)
     transistors = calibration.run(whole, header, netlist, noise=False)
