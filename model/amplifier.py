@@ -177,11 +177,10 @@ def noise_terms(network, tank, noise, frequency, code):
     """Noise factor less one, as named terms, each the output noise of its source over that of
     r_source at T0.
 
-    Lg's and Ls's losses are noise voltages in series with their coils (Ls's with the source
-    path's resistance), the drain noise
-    leaves the output through the cascode and returns through Ls, the gate feed resistor
-    injects a current at the gate, and the tank's noise is 4kT times the real part of its
-    admittance at the output node.
+    Lg's and Ls's losses are noise voltages in series with their coils, Ls's together with the
+    source path's resistance. The drain noise leaves the output through the cascode and
+    returns through Ls, the gate feed resistor injects a current at the gate, and the tank's
+    noise is 4kT times the real part of its admittance at the output node.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     points = len(frequency)
