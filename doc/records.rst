@@ -290,3 +290,101 @@ periods, vbn settled within 1 mV 8 ns after the ramp, vg 324 ns after it and the
 after it, and the supply current settled within 1% after 110 ns. The search then kept code
 4, the code of the calibration without the ramp, with 23.07 dB of tone gain (commit
 5508fe7).
+
+Model over mismatch, band and temperature
+-----------------------------------------
+
+``make model-records`` fits the model at each corner of ``records/model.toml`` (the four
+locked corners, and typical transistors at 1.2 V at -40 C and 85 C) and runs it where a
+transistor run would take too long. The fit comes from the same block runs as the
+``model_fit`` bench, with the three drawn blocks extracted. The figures below come from one
+run of that target on commit 6510e4c, whose model and circuits main holds unchanged.
+
+The mismatch part draws the comparator offset 1,000 times with a sigma of 0.7 mV (the limit
+of the ``comparator_offset`` row) and gives each code's detector level its own error with a
+sigma of 0.27 mV, which takes the plan's 0.8 mV budget for pedestal, kickback, droop and
+clock-5 settling as three sigma. The draws are seeded (seed 2440), so the run repeats.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code
+     - Codes over the draws
+     - Worst peak error (MHz)
+     - Draws over 120 MHz
+   * - typ
+     - 8
+     - 8 in every draw
+     - 21
+     - 0
+   * - slow_hot
+     - 4
+     - 4 in every draw
+     - 4
+     - 0
+   * - slow_cold
+     - 4
+     - 4 in 666, 8 in 334
+     - 60
+     - 0
+   * - fast_cold
+     - 12
+     - 12 in every draw
+     - 47
+     - 0
+   * - typ at -40 C
+     - 8
+     - 8 in every draw
+     - 27
+     - 0
+   * - typ at 85 C
+     - 8
+     - 8 in every draw
+     - 15
+     - 0
+
+At slow_cold the model's level at code 8 lies so close to the held level of code 4 plus the
+threshold that a third of the drawn offsets carry the search on to code 8, whose gain peak
+lies 60 MHz from f_cal. The offset alone gives the same
+worst case. The 16 transistor samples at slow_cold all kept code 4, as the section above
+records, so 16 samples do not show this split. Every draw stays inside the 120 MHz limit.
+
+The band sweep gives the model's gain, noise figure and IIP3 at the calibrated code, from
+2.400 to 2.4835 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least gain (dB)
+     - Worst noise figure (dB)
+     - Least IIP3 (dBm)
+   * - typ
+     - 23.21
+     - 3.69
+     - -6.06
+   * - slow_hot
+     - 21.95
+     - 4.57
+     - -5.43
+   * - slow_cold
+     - 22.87
+     - 3.19
+     - -6.53
+   * - fast_cold
+     - 23.74
+     - 2.81
+     - -6.85
+   * - typ at -40 C
+     - 23.60
+     - 2.99
+     - -6.68
+   * - typ at 85 C
+     - 22.75
+     - 4.31
+     - -5.32
+
+The model's noise figure at slow_hot, 4.57 dB, lies 0.15 dB above the transistors' 4.42 dB
+in the clean-clone CI run of commit 93f07b9, and within 0.08 dB at the other locked corners.
+A fit took 62 to 91 CPU-seconds a corner.
