@@ -141,17 +141,23 @@ names the rows and runs that cover each finding in this build.
      - A circuit fault in a drawn block never reaches a bench, because the benches
        simulate the extracted layout.
      - Planted fault not caught
-     - The first circuit fault is planted in ``cap_bank.sp``, which stays schematic. The
-       layout fault is planted in the drawing script.
+     - Both circuit faults are planted in circuits that stay schematic, ``cap_bank.sp``
+       and ``navrell.sp``. The layout fault is planted in the drawing script.
      - Fault ``bank_bit2_three_units`` (bit 2 with three units a side) fails
-       ``bank_step``. Fault ``bank_tie_via_left_out`` (the vias from the bank switches'
-       substrate ties to vss left out) fails LVS. The second circuit fault is pending.
+       ``bank_step``. Fault ``load_coil_digits_swapped`` (both load coils entered as
+       5.4 nH) fails ``model_code``. Fault ``bank_tie_via_left_out`` (the vias from the
+       bank switches' substrate ties to vss left out) fails LVS. Fault
+       ``best_on_strobe_clock`` in a copy of the search logic fails ``logic_bench``.
    * - 12
      - The model-moving fault had no row to fail, because model_gain is a
        model-minus-transistor distance.
      - Planted fault not caught
-     - A ``model_fit`` bench with its own rows, to be built with the model.
-     - Pending (``model`` and ``fault_circuit_model``).
+     - A short ``model_fit`` bench prints the model's own code, peak error and band-edge
+       gains at every corner, with project rows on them. The fault aims at it, never at
+       the ``model`` bench, whose transistor calibration would run again at every corner.
+     - Rows ``model_code``, ``model_peak_error``, ``model_gain_2400`` and
+       ``model_gain_2480``. Fault ``load_coil_digits_swapped`` moves the fitted load coil
+       from 4.5 to 5.4 nH, and the model keeps code 0 at typ, so ``model_code`` fails.
    * - 13
      - Centring the bank after drawing would mean redrawing the switches.
      - Rework
