@@ -120,7 +120,8 @@ stay schematic, with the estimated wire loads between the blocks in `navrell.sp`
 ## Getting started
 
 You need the sign-off command `signoff`, ngspice 45 with OSDI support, Icarus
-Verilog 13 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of
+Verilog 13, Verilator 5, OpenROAD with Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN`
 means that every failure is on the pending list in `signoff/pending`.
 
@@ -130,12 +131,17 @@ the pinned packages of `requirements.txt`, and the search logic compiled for d_c
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the calibration at the typical corner and prints its figures |
+| `make model` | Fits the model at the typical corner and prints its own calibration |
+| `make logic` | Runs the search logic's testbench in Verilator and its reset test in Icarus |
+| `make flow` | Takes the search logic through the stock OpenROAD flow and prints its slacks |
 | `make layout` | Draws the core from the kit's PCells into `build/layout/` |
 | `make check` | Runs the unit tests, then `signoff run` of `signoff/core.toml` and `signoff/navrell.toml`, and prints the pending list |
+| `make touchstone CORNER=typ` | Writes the calibrated LNA's four-port S-parameters to `build/touchstone/` |
 
 The records outside CI have targets of their own, each with its configuration in
-`records/`: `make crossings`, `make mismatch-slow-cold`, `make startup` and
-`make tank-scan`. `make plot` draws `doc/core_layout.png` from the GDS.
+`records/`: `make crossings`, `make mismatch-slow-cold`, `make startup`,
+`make tank-scan` and `make model-records`. `make plot` draws `doc/core_layout.png` from the
+GDS, and `make curves` draws the datasheet's curves from a sign-off run's folders.
 
 `.ci/run` installs what it needs and calls `make check`.
 
@@ -189,12 +195,14 @@ After code 15 the logic drives the best code, drops `sense_en` and raises `done`
 | `layout/` | The drawing script of the core (`core.py`), the own rule measurements (`rules.py`) and the layout picture (`plot.py`) |
 | `records/` | Configurations of the runs outside CI, whose results are in `doc/records.rst` |
 | `rtl/` | The search logic |
-| `benches/` | ngspice decks and the command benches `calibrate.py`, `stability.py`, `tank_scan.py` and `startup.py` |
+| `benches/` | ngspice decks, the command benches, and the search logic's testbenches under `benches/logic/` |
 | `design/` | Hand equations and first-cut sizing (`lna_design.py`) |
-| `navrell/` | Measurement code used by the benches |
+| `model/` | The Python model: tank, gain and noise, calibration, linearity, and its fit from block runs |
+| `flow/` | The stock OpenROAD flow's settings and constraints for the search logic |
+| `navrell/` | Measurement code and the whole-circuit calibration used by the benches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, with their own cases in `tests/cases/` |
-| `doc/` | Design review table, design notes, records and the layout picture |
+| `doc/` | Datasheet, design review table, design notes, records, and the scripts that draw the datasheet's curves and write its results table |
 
 The Python packages named by the specification (numpy, scipy and scikit-rf) are all
-served and pinned in `requirements.txt`.
+served and pinned in `requirements.txt`, with matplotlib for the datasheet's curves.
