@@ -23,7 +23,7 @@ Tail bypass made the common mode unstable
 -----------------------------------------
 
 A 3.75 pF MIM from the tail node to vss was meant to hold the tail at AC ground in
-common mode. The stability bench showed the opposite: |Scc11| rose above 1 from 0.28
+common mode. The stability bench showed the opposite: the magnitude of Scc11 rose above 1 from 0.28
 to 2.5 GHz and the common-mode mu fell to -1.6 at typ. A capacitive source impedance
 under a transconductor gives a negative input resistance (Re Zin = Re Zs + gm Im Zs /
 (omega Cgs)), and the bypass made the tail capacitive over that whole range. A series
@@ -333,13 +333,14 @@ key was added to every configuration, and the runs in the records are the ones m
 Two solver threads an ngspice run
 ---------------------------------
 
-ngspice ran on two busy threads wherever a core was free, so one
-calibration transient took more CPU time than the machine could give it in CI. The first
-200 ns of the typ calibration transient (commit 1154589, run by hand outside CI on an idle
-machine) took 138.7 CPU-seconds in 71.8 s with the default, and 90.1 CPU-seconds in 91.3 s
-with ``num_threads=1``. KLU took 86.9 CPU-seconds, only 4% less, and is not used because it
+ngspice ran on two busy threads wherever a core was free. The first 200 ns of the typ
+calibration transient (commit 1154589, run by hand outside CI on an idle machine) took
+138.7 CPU-seconds in 71.8 s with the default, and 90.1 CPU-seconds in 91.3 s with
+``num_threads=1``. KLU took 86.9 CPU-seconds, only 4% less, and is not used because it
 breaks ``.noise``. Every configuration now sets ``num_threads=1`` in its ngspice options,
-which reach every deck through the sign-off header.
+which reach every deck through the sign-off header, so one run is one thread. In CI, where
+every core is busy, this did not shorten the calibration: a calibration transient took 907 to
+1016 CPU-seconds in the clean-clone CI run of commit 8f2cc4e, as before.
 
 Logic reset test never reset the search
 ---------------------------------------
@@ -359,3 +360,34 @@ is also empty on a clean route, so a cut report looks clean. The flow bench read
 router's own count from the route log and requires the report to agree with it. The final
 report prints slacks to two decimals, so a miss under 5 ps reads 0.00 or -0.00. The bench
 fails on any path marked VIOLATED whose slack prints as zero.
+
+Model gain tilted against the transistors
+-----------------------------------------
+
+The first fit of the model peaked at 2479 MHz where the transistors peaked at 2459 MHz at
+typ, a tilt of 0.35 dB each way across 2.2 to 2.7 GHz. The fit had taken the cascode as
+one-way, but about 4 to 5 fF couple its output back to the gate. The fit now takes that
+feedback capacitance from input runs with the output shorted and open, and takes the
+amplifier's own output admittance out of the tank fit. The model's gain then lay within
+0.11 dB of the transistors from 2.2 to 2.7 GHz (``model_fit`` at typ outside CI, on the
+model work before commit 6b8a642).
+
+Comparator fit failed on a flipped decision
+-------------------------------------------
+
+At fast_cold ``beat`` fell back once near the threshold in the comparator run of the model
+fit, so a fit that took the first rise failed. The threshold is now the middle of the band
+in which the decisions change, and the fit fails when that band is wider than 1 mV. It was
+0.1 to 0.3 mV at the four corners.
+
+Model noise figure read low
+---------------------------
+
+The model's noise figure was 2.97 dB at typ where the transistors gave 3.61 dB. The free fit
+had traded Ls (0.63 nH) against gm (22 mS, where the pair's own is 17 mS), with a cascode
+share of 0.78, so the drain noise was referred through the wrong gm. gm is now the pair's
+own a1 from its transfer sweep, the source path gets its own resistance (1.3 to 1.5 ohm),
+and the cascode share keeps its phase (1.013 to 1.016 at about -18 degrees). Ls then fits
+at 0.73 nH, and the model's noise figure lies within 0.08 dB of the transistors at typ,
+slow_cold and fast_cold, and 0.15 dB above them at slow_hot (make model-records on commit
+6510e4c, against the transistors of the clean-clone CI run of commit 93f07b9).

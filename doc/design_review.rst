@@ -85,8 +85,8 @@ names the rows and runs that cover each finding in this build.
        calibrate bench.
      - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 292
        CPU-seconds at typ on the schematic (clean-clone CI run of commit a0002af), and
-       950 to 1013 with the drawn blocks extracted (clean-clone CI run of commit
-       93f07b9), listed as ``calibrate_cpu_budget`` in the pending list.
+       907 to 1016 for the transient with the drawn blocks extracted (clean-clone CI run
+       of commit 8f2cc4e), listed as ``calibrate_cpu_budget`` in the pending list.
    * - R2-1
      - The tail capacitance gives a negative common-mode input resistance near
        4 GHz, which the differential mu cannot see.
@@ -157,7 +157,8 @@ names the rows and runs that cover each finding in this build.
        the ``model`` bench, whose transistor calibration would run again at every corner.
      - Rows ``model_code``, ``model_peak_error``, ``model_gain_2400`` and
        ``model_gain_2480``. Fault ``load_coil_digits_swapped`` moves the fitted load coil
-       from 4.5 to 5.4 nH, and the model keeps code 0 at typ, so ``model_code`` fails.
+       from 4.5 to 5.4 nH, and the model keeps code 0 at typ, slow_hot and slow_cold, so
+       ``model_code`` fails (clean-clone CI run of commit 8f2cc4e).
    * - 13
      - Centring the bank after drawing would mean redrawing the switches.
      - Rework
@@ -170,10 +171,12 @@ names the rows and runs that cover each finding in this build.
      - Risks the CI time limit
      - No fault aims at the calibrate bench. The calibrate run's CPU time was measured
        again on the extracted core.
-     - 950 to 1013 CPU-seconds a run in the clean-clone CI run of commit 93f07b9, against
-       292 on the schematic. That CI run took 58 minutes of wall time on 8 cores, with the
-       records running beside it, as the README records.
-       The budget stays on the pending list as ``calibrate_cpu_budget``.
+     - The clean-clone CI run of commit 8f2cc4e, with the model bench and its four
+       transistor calibrations, took 65 minutes of wall time and 471 CPU-minutes on 8
+       cores with nothing else running, as the README records. Its 24 calibration
+       transients took 907 to 1016 CPU-seconds each, against 292 on the schematic. The
+       model fault reran only ``model_fit``, at 63 to 69 CPU-seconds a corner. Both
+       misses stay on the pending list as ``calibrate_cpu_budget`` and ``ci_time``.
    * - 15
      - The bank switch's Q row could not serve as the drawn block's own row.
      - Core configuration cannot pass

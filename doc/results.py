@@ -110,7 +110,7 @@ def main():
         if f"navrell:spec:{row['name']}" in pending:
             status += ", pending"
         print(f"{row['name']}: {status}", flush=True)
-        lines += [f"   * - ``{row['name']}``", f"     - {limit_text(row)}", *[f"     - {cell}" for cell in cells],
+        lines += [f"   * - ``{row['name']}``", f"     - {limit_text(row)}", *[f"     - {cell}".rstrip() for cell in cells],
                   f"     - {source_of(row['figure'])}", f"     - {status}"]
     lines += ["", END]
 

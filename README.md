@@ -20,41 +20,48 @@ with the best code.
 
 ## Results
 
-The figures below come from the `signoff run` of commit 93f07b9 on 2026-12-24, made on a
-clean clone by `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and
-`values.csv`). That run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0),
-with 37 of the 48 specification items passed and every other one on the pending list.
-Every figure is simulated with the three drawn blocks (pair, tail mirror and bank
-switches) from their extracted netlists, and with the detector, the comparator, the bank
-capacitors, the coils and the top level from their schematics. The `netlist` column of
-`values.csv` reads `schematic` for these figures, although the run's notes name only the
-detector, the comparator and the kit buffers as simulated without a layout, and each run's
-`cells.spice` holds the extracted pair (154 transistors, one a finger). The calibrate rows show the search and receive mode of the whole
-circuit in one simulation, with the logic in d_cosim.
+The figures below come from the `signoff run` of commit 8f2cc4e, made on a clean clone by
+`.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and `values.csv`). That
+run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0), with 47 of the 52
+specification items passed and every other one on the pending list, and all four planted
+faults caught. Every transistor figure is simulated with the three drawn blocks (pair, tail
+mirror and bank switches) from their extracted netlists, and with the detector, the
+comparator, the bank capacitors, the coils and the top level from their schematics. The
+`netlist` column of `values.csv` reads `schematic` for these figures, although the run's
+notes name only the detector, the comparator and the kit buffers as simulated without a
+layout, and each run's `cells.spice` holds the extracted pair (154 transistors, one a
+finger). The calibrate rows show the search and receive mode of the whole circuit in one
+simulation, with the logic in d_cosim. The last column says whether a figure comes from the
+transistors or from the Python model.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| `main_typ`, tone gain after calibration | at least 15 dB | 23.44 | | | | met |
-| `main_corners`, tone gain after calibration | at least 15 dB | 23.44 | 21.99 | 23.04 | 24.26 | met |
-| `gain_2400` | at least 15 dB | 23.25 | 22.00 | 22.93 | 23.80 | met |
-| `gain_2480` | at least 15 dB | 23.50 | 21.99 | 23.14 | 24.49 | met |
-| `nf_band` | at most 5 dB | 3.61 | 4.42 | 3.14 | 2.82 | met |
-| `s11_band` | at most -8 dB | -12.47 | -10.61 | -11.19 | -13.73 | met |
-| `peak_error` | at most 120 MHz | 19 | 1 | 19 | 45 | met |
-| `peak_error_mismatch`, 16 samples at typ | at most 120 MHz | worst 19 | | | | met |
-| `stability`, mu of Sdd | at least 1 | 1.0193 | 1.0222 | 1.0135 | 1.0149 | met |
-| `rx_power` | at most 10 mW | 3.62 | | | | met |
-| `nf_typ` (stretch) | at most 3.5 dB | 3.61 | | | | missed |
-| `model_gain`, `iip3_typ` (stretch) | | | | | | pending, no model yet |
-| `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending, not built yet |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | From | Status |
+|---|---|---|---|---|---|---|---|
+| `main_typ`, tone gain after calibration | at least 15 dB | 23.44 | | | | transistors | met |
+| `main_corners`, tone gain after calibration | at least 15 dB | 23.44 | 21.99 | 23.04 | 24.26 | transistors | met |
+| `gain_2400` | at least 15 dB | 23.25 | 22.00 | 22.93 | 23.80 | transistors | met |
+| `gain_2480` | at least 15 dB | 23.50 | 21.99 | 23.14 | 24.49 | transistors | met |
+| `nf_band` | at most 5 dB | 3.61 | 4.42 | 3.14 | 2.82 | transistors | met |
+| `s11_band` | at most -8 dB | -12.47 | -10.61 | -11.19 | -13.73 | transistors | met |
+| `peak_error` | at most 120 MHz | 19 | 1 | 19 | 45 | transistors | met |
+| `peak_error_mismatch`, 16 samples at typ | at most 120 MHz | worst 19 | | | | transistors | met |
+| `stability`, mu of Sdd | at least 1 | 1.0193 | 1.0222 | 1.0135 | 1.0149 | transistors | met |
+| `rx_power` | at most 10 mW | 3.62 | | | | transistors | met |
+| `model_gain`, model against transistors at 2.44 GHz | at most 1 dB | 0.039 | 0.043 | 0.058 | 0.062 | model and transistors | met |
+| `nf_typ` (stretch) | at most 3.5 dB | 3.61 | | | | transistors | missed |
+| `iip3_typ` (stretch) | at least -10 dBm | -5.85 | | | | model | met |
+| `logic_bench`, failures | 0 | 0 | | | | logic simulation | met |
+| `logic_reset`, unknown outputs | 0 | 0 | | | | logic simulation | met |
+| `flow_route`, router violations | 0 | 0 | | | | routed logic | met |
+| `flow_setup`, `flow_hold`, slow and fast, 5% derate | at least 0 ns | 14.74, 0.15 | | | | routed logic | met |
 
 The calibrated codes were 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold), inside
-the project's row of 1 to 14. One calibrate run took 950 to 1013 CPU-seconds in that run,
-where eight calibrate runs share the cores, against 292 on the schematic and the plan's
-budget of 3.5 CPU-minutes. The whole `.ci/run` took 58 minutes of wall time and 389
-CPU-minutes on 8 cores. The records outside CI ran beside it, at the lowest priority from
-its start and at normal priority for its last 18 minutes, so its wall time is longer than
-that of a run alone.
+the project's row of 1 to 14, and the model kept the same code at every corner. Its own
+peak error was 21, 4, 22 and 47 MHz, and its gain at the band edges at least 21.95 dB. One
+calibration transient took 907 to 1016 CPU-seconds in that run, where 24 of them share the
+cores eight at a time, against 292 on the schematic and the plan's budget of 3.5
+CPU-minutes. The whole `.ci/run` took 65 minutes of wall time and 471 CPU-minutes on 8
+cores, with nothing else running, against the aim of 30 minutes. Both misses are on the
+pending list. `doc/datasheet.rst` has every row, the curves and the model's figures.
 
 The project's own rows hold the block budgets of the plan. Worst figure over the corners
 where each row applies:
@@ -100,8 +107,8 @@ its own `ap` and `an` nodes.
 
 `signoff/core.toml` checks the three cells with the kit's DRC, LVS and extraction with
 capacitance, and holds one row on each block alone. In the clean-clone CI run of commit
-93f07b9 every cell was clean in DRC and matched in LVS, and every row was met (last line
-`SIGNOFF PASS core`). The DRC run leaves out the antenna rules, and the density rules,
+8f2cc4e every cell was clean in DRC and matched in LVS, every row was met and the layout
+fault was caught (last line `SIGNOFF PASS core`). The DRC run leaves out the antenna rules, and the density rules,
 because no cell is marked for them. Areas are 2233.9 um2 (pair), 4765.6 um2 (tail mirror)
 and 394.8 um2 (switches).
 
