@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from navrell.calibration import CORE, DRIVERS, LOGIC, chosen_code  # noqa: E402
+from navrell.calibration import CORE, DRIVERS, LOGIC, chosen_code, link_logic  # noqa: E402
 from navrell import measure  # noqa: E402
-from navrell.bench import ROOT, BenchError, environment, includes, parameter, progress, report, run_ngspice  # noqa: E402
+from navrell.bench import BenchError, environment, includes, parameter, progress, report, run_ngspice  # noqa: E402
 
 RAMP = 1e-6
 WAIT = 600e-9
@@ -75,12 +75,7 @@ def main():
     f_cal = parameter("f_cal")
 
     # ramp and calibration
-    vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing: run make rtl first")
-    link = folder / "cal_search.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    link_logic(folder)
     path = folder / "startup.sp"
     path.write_text(deck(header, netlist))
     progress(f"running a {RAMP * 1e9:.0f} ns supply ramp, reset released {WAIT * 1e9:.0f} ns after it")

@@ -170,6 +170,16 @@ def held_record(table, vdd, f_cal):
     return record
 
 
+def link_logic(folder):
+    """Put the compiled search logic beside the deck, where d_cosim looks for it."""
+    vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl first")
+    link = folder / "cal_search.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+
 def run(folder, header, netlist, noise=True):
     """Calibrate the whole circuit at the corner, then analyse receive mode at the chosen code."""
     vdd = parameter("vdd")
@@ -178,12 +188,7 @@ def run(folder, header, netlist, noise=True):
     children_before = sum(os.times()[2:4])
 
     # calibration transient
-    vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing: run make rtl first")
-    link = folder / "cal_search.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    link_logic(folder)
     deck = folder / "transient.sp"
     deck.write_text(transient_deck(header, netlist))
     progress("running the calibration transient")

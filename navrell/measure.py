@@ -1,7 +1,6 @@
 """LNA figures from simulator output"""
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
