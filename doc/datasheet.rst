@@ -690,4 +690,7 @@ four-port S-parameters of the LNA at the chosen code to ``build/touchstone/``, f
 takes the given code. Ports 1 to 4 are ``inp``, ``inn``, ``outp`` and ``outn``, each
 against 50 ohm, from 0.1 to 6 GHz. The file holds the lumped coils, the DC blocks and the
 drawn blocks from their extracted netlists, but not the 0.4 pF loads, so add your mixer's
-input in your own simulator.
+input in your own simulator. On the circuits of commit 8f2cc4e, ``make touchstone
+CORNER=slow_hot`` calibrated to code 4, as CI does, and wrote
+``navrell_slow_hot_code4.s4p``, whose Sdd11 is at most -11.2 dB across the band against
+100 ohm.
