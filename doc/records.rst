@@ -127,8 +127,82 @@ blocks extracted. A miss is marked with an asterisk.
 The tail leaves saturation at ss_bcs_low, where the rppd that sets its drain level is
 lowest and its own Vdsat highest (design notes, "Tail left saturation at slow transistors
 with low resistors"). The bank rows miss as they do at the locked corners, and both are on
-the pending list. The calibrate bench, which ``records/crossings.toml`` also holds, was not
-run at the crossings, because one run takes about 850 CPU-seconds on the extracted core.
+the pending list.
+
+The whole-circuit calibration ran once at every crossing, by ``signoff sim
+records/crossings.toml calibrate --corner CROSSING --samples 0`` on the circuits of commit
+8f2cc4e, with the three drawn blocks extracted. Every row of the calibrate bench was met at
+every crossing. The code at ss_bcs_high, 14, is the top of the project's row of 1 to 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_bcs_low
+     - ss_bcs_high
+     - ff_wcs_low
+     - ff_wcs_high
+   * - ``calibrated_code``
+     - 1 to 14
+     - 12
+     - 4
+     - 12
+     - 14
+     - 4
+     - 4
+   * - ``gain_2400`` (dB)
+     - at least 15
+     - 22.76
+     - 23.18
+     - 22.60
+     - 24.05
+     - 22.03
+     - 23.09
+   * - ``gain_2480`` (dB)
+     - at least 15
+     - 23.25
+     - 23.44
+     - 23.23
+     - 24.31
+     - 21.93
+     - 23.24
+   * - ``nf_band`` (dB)
+     - at most 5
+     - 3.93
+     - 3.13
+     - 3.98
+     - 2.81
+     - 4.37
+     - 3.15
+   * - ``s11_band`` (dB)
+     - at most -8
+     - -12.71
+     - -11.36
+     - -12.60
+     - -13.97
+     - -10.49
+     - -11.11
+   * - ``peak_error`` (MHz)
+     - at most 120
+     - 34
+     - 23
+     - 42
+     - 17
+     - 7
+     - 14
+   * - ``main_corners``, tone gain (dB)
+     - at least 15
+     - 23.11
+     - 23.32
+     - 23.05
+     - 24.28
+     - 21.94
+     - 23.14
+
+A calibration transient took 824 to 946 CPU-seconds, six at a time.
 
 The comparator and detector figures come from the run logs of the comparator,
 comparator_recovery, detector_slope and detector_threshold benches of ``make crossings`` on
