@@ -85,8 +85,8 @@ names the rows and runs that cover each finding in this build.
        calibrate bench.
      - The calibrate bench prints its own CPU time (``cpu_seconds``). Unmet: 292
        CPU-seconds at typ on the schematic (clean-clone CI run of commit a0002af), and
-       907 to 1016 for the transient with the drawn blocks extracted (clean-clone CI run
-       of commit 8f2cc4e), listed as ``calibrate_cpu_budget`` in the pending list.
+       895 to 1036 for the transient with the drawn blocks extracted (clean-clone CI run
+       of commit 82cae6c), listed as ``calibrate_cpu_budget`` in the pending list.
    * - R2-1
      - The tail capacitance gives a negative common-mode input resistance near
        4 GHz, which the differential mu cannot see.
@@ -158,7 +158,7 @@ names the rows and runs that cover each finding in this build.
      - Rows ``model_code``, ``model_peak_error``, ``model_gain_2400`` and
        ``model_gain_2480``. Fault ``load_coil_digits_swapped`` moves the fitted load coil
        from 4.5 to 5.4 nH, and the model keeps code 0 at typ, slow_hot and slow_cold, so
-       ``model_code`` fails (clean-clone CI run of commit 8f2cc4e).
+       ``model_code`` fails (clean-clone CI run of commit 82cae6c).
    * - 13
      - Centring the bank after drawing would mean redrawing the switches.
      - Rework
@@ -171,11 +171,11 @@ names the rows and runs that cover each finding in this build.
      - Risks the CI time limit
      - No fault aims at the calibrate bench. The calibrate run's CPU time was measured
        again on the extracted core.
-     - The clean-clone CI run of commit 8f2cc4e, with the model bench and its four
-       transistor calibrations, took 65 minutes of wall time and 471 CPU-minutes on 8
+     - The clean-clone CI run of commit 82cae6c, with the model bench and its four
+       transistor calibrations, took 65 minutes of wall time and 468 CPU-minutes on 8
        cores with nothing else running, as the README records. Its 24 calibration
-       transients took 907 to 1016 CPU-seconds each, against 292 on the schematic. The
-       model fault reran only ``model_fit``, at 63 to 69 CPU-seconds a corner. Both
+       transients took 895 to 1036 CPU-seconds each, against 292 on the schematic. The
+       model fault reran only ``model_fit``, at 64 to 74 CPU-seconds a corner. Both
        misses stay on the pending list as ``calibrate_cpu_budget`` and ``ci_time``.
    * - 15
      - The bank switch's Q row could not serve as the drawn block's own row.

@@ -20,7 +20,7 @@ with the best code.
 
 ## Results
 
-The figures below come from the `signoff run` of commit 8f2cc4e, made on a clean clone by
+The figures below come from the `signoff run` of commit 82cae6c, made on a clean clone by
 `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and `values.csv`). That
 run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0), with 47 of the 52
 specification items passed and every other one on the pending list, and all four planted
@@ -57,9 +57,9 @@ transistors or from the Python model.
 The calibrated codes were 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold), inside
 the project's row of 1 to 14, and the model kept the same code at every corner. Its own
 peak error was 21, 4, 22 and 47 MHz, and its gain at the band edges at least 21.95 dB. One
-calibration transient took 907 to 1016 CPU-seconds in that run, where 24 of them share the
+calibration transient took 895 to 1036 CPU-seconds in that run, where 24 of them share the
 cores eight at a time, against 292 on the schematic and the plan's budget of 3.5
-CPU-minutes. The whole `.ci/run` took 65 minutes of wall time and 471 CPU-minutes on 8
+CPU-minutes. The whole `.ci/run` took 65 minutes of wall time and 468 CPU-minutes on 8
 cores, with nothing else running, against the aim of 30 minutes. Both misses are on the
 pending list. `doc/datasheet.rst` has every row, the curves and the model's figures.
 
@@ -107,7 +107,7 @@ its own `ap` and `an` nodes.
 
 `signoff/core.toml` checks the three cells with the kit's DRC, LVS and extraction with
 capacitance, and holds one row on each block alone. In the clean-clone CI run of commit
-8f2cc4e every cell was clean in DRC and matched in LVS, every row was met and the layout
+82cae6c every cell was clean in DRC and matched in LVS, every row was met and the layout
 fault was caught (last line `SIGNOFF PASS core`). The DRC run leaves out the antenna rules, and the density rules,
 because no cell is marked for them. Areas are 2233.9 um2 (pair), 4765.6 um2 (tail mirror)
 and 394.8 um2 (switches).
