@@ -653,7 +653,10 @@ bench prints the model's own calibration, and the ``model`` bench compares its g
      - -6.66
 
 These figures come from the ``model`` bench in the same CI run. The transistor figures
-simulate the extracted core. IIP3 is a model figure only, since no transistor bench
+simulate the extracted core. The model's threshold is the comparator's own e0, fitted with
+det and held driven from ideal levels, so it leaves out the charge that the code-0 hold takes
+from det, which lowers the search threshold from the real detector to 1.93 mV at typ (row
+``detector_threshold``). IIP3 is a model figure only, since no transistor bench
 measures it. The records give the model's gain, noise figure and IIP3 across the band and
 at -40 C and 85 C.
 

@@ -30,8 +30,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
-# Clear the platform's global route script so that the flow applies this layer adjustment,
-# which is the kit's tested 0.3 in place of the script's 0.05.
+# Clear the platform's global route script so that the flow applies this layer adjustment of
+# 0.3 in place of the script's 0.05.
 export FASTROUTE_TCL =
 export ROUTING_LAYER_ADJUSTMENT = 0.3
 
