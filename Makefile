@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout plot curves venv test signoff check typ model logic flow crossings tank-scan mismatch-slow-cold startup model-records touchstone clean
+.PHONY: all rtl layout extract plot curves venv test signoff check typ model logic flow crossings tank-scan mismatch-slow-cold startup model-records touchstone clean
 
 all: rtl layout
 
@@ -21,6 +21,12 @@ $(VVP): rtl/cal_search.sv
 # drawn core, GDS under build/layout
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# Magic's netlists of the drawn core, then the same with parallel fingers merged
+CORE_CELLS := lna_pair tail_mirror bank_switch
+extract: layout venv
+	$(SIGNOFF) extract signoff/core.toml $(CORE_CELLS)
+	$(PYTHON) layout/merge.py $(CORE_CELLS:%=build/extracted/%.spice) --out build/merged
 
 # picture of the drawn core for the docs
 plot: layout
@@ -44,11 +50,11 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # typical calibration, printed
-typ: rtl venv
+typ: rtl extract
 	$(SIGNOFF) sim signoff/navrell.toml calibrate --corner typ --samples 0
 
 # model fitted at typical, printed
-model: layout venv
+model: extract
 	$(SIGNOFF) sim signoff/navrell.toml model_fit --corner typ --samples 0
 
 # search logic bench and reset test
@@ -59,7 +65,7 @@ logic: venv
 flow: venv
 	$(SIGNOFF) sim signoff/navrell.toml flow --corner typ
 
-signoff: rtl layout venv
+signoff: rtl extract
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/navrell.toml
 
@@ -68,21 +74,21 @@ check: rtl test signoff
 	@cat signoff/pending
 
 # records outside CI, each written to build/signoff/NAME and kept in doc/records.rst
-crossings: rtl layout venv
+crossings: rtl extract
 	$(SIGNOFF) run records/crossings.toml --only spec
 
-tank-scan: rtl layout venv
+tank-scan: rtl extract
 	for corner in typ slow_hot slow_cold fast_cold; do \
 		$(SIGNOFF) sim records/tank_scan.toml tank_scan --corner $$corner --samples 0 || exit 1; \
 	done
 
-mismatch-slow-cold: rtl layout venv
+mismatch-slow-cold: rtl extract
 	$(SIGNOFF) run records/mismatch_slow_cold.toml --only spec
 
-startup: rtl layout venv
+startup: rtl extract
 	$(SIGNOFF) run records/startup.toml --only spec
 
-model-records: layout venv
+model-records: extract
 	for corner in typ slow_hot slow_cold fast_cold typ_cold typ_hot; do \
 		$(SIGNOFF) sim records/model.toml model_records --corner $$corner --samples 0 || exit 1; \
 	done
@@ -90,7 +96,7 @@ model-records: layout venv
 # four-port S-parameters at CORNER, calibrated there or at CODE, to build/touchstone
 CORNER ?= typ
 CODE ?=
-touchstone: rtl layout venv
+touchstone: rtl extract
 	NAVRELL_CODE=$(CODE) $(SIGNOFF) sim records/touchstone.toml touchstone --corner $(CORNER) --samples 0 --out build/signoff/touchstone_$(CORNER)
 
 clean:
