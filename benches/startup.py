@@ -13,7 +13,7 @@ from navrell.bench import BenchError, environment, includes, parameter, progress
 
 RAMP = 1e-6
 WAIT = 600e-9
-SEARCH = 1.72e-6
+SEARCH = 1.40e-6
 BIAS_NODES = ["v(xdut.vbn)", "v(xdut.vg)", "v(xdut.tail)"]
 
 

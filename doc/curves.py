@@ -19,7 +19,7 @@ from navrell.calibration import BAND  # noqa: E402
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 NAMES = ["v(inp)", "v(inn)", "i(vtp)", "i(vtn)", "v(outp)", "v(outn)"]
 CLOCK = 20e-9
-CODE_CLOCKS = 5
+CODE_CLOCKS = 4
 
 
 def receive_curves(folder, r_source=50.0):
@@ -46,7 +46,7 @@ def receive_curves(folder, r_source=50.0):
 
 
 def search_levels(folder, vdd=1.2, f_cal=2.44e9):
-    """det at the end of clock 4 and held at the end of clock 5, for every code of the search."""
+    """det at the strobe (end of clock 3) and held at the end of clock 4, for every code of the search."""
     names = ["v(xdut.det)", "v(xdut.held)", "v(done_a)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
     table = measure.read_table(folder / "transient.txt", names, 1000)
     time_axis = measure.column(table, "time")
@@ -56,8 +56,8 @@ def search_levels(folder, vdd=1.2, f_cal=2.44e9):
         raise measure.MeasurementError(f"{folder}: the search never raised done")
     searching = time_axis < time_axis[np.argmax(done)]
 
-    # find each code's five clocks from the code lines
-    # Code 0 is also the reset value, so its clocks are the five before code 1.
+    # find each code's clocks from the code lines
+    # Code 0 is also the reset value, so its clocks are the four before code 1.
     starts = {}
     for value in range(1, 16):
         inside = np.nonzero(searching & (code == value))[0]
@@ -151,7 +151,7 @@ def main():
     axis.set_xticks(range(16))
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"det at the strobe and held after clock 5 (dotted), {note}", fontsize=9)
+    axis.set_title(f"det at the strobe and held after clock 4 (dotted), {note}", fontsize=9)
     fig.tight_layout()
     fig.savefig(arguments.out / "detector.png", dpi=90)
 

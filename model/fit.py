@@ -335,15 +335,16 @@ def read_tank(folder, network, f_cal, coil_q):
 # detector slope
 
 def detector_deck(header, netlist, vdd, f_cal, f_clk, amplitude_low, amplitude_high):
-    """Preset in clock 3, then the lower tone in clocks 4 to 8 and the higher in clocks 9 to 13,
-    each with det_rst in its second clock. The step falls on whole tone periods in clock 9."""
+    """Preset in clock 3, then the lower tone in clocks 4 to 7 and the higher in clocks 8 to 11,
+    each with det_rst in the second half of its first clock. The step falls on whole tone
+    periods early in clock 8, before its det_rst."""
     clock = 1 / f_clk
-    step_time = math.ceil(9.5 * clock * f_cal) / f_cal
+    step_time = math.ceil(8.25 * clock * f_cal) / f_cal
     pole = 2 * math.pi * f_cal * R_TANK * (C_TANK + C_PIN)
     scale = math.sqrt(1 + pole ** 2)
     low = amplitude_low * scale
     rise = (amplitude_high - amplitude_low) * scale
-    edges = ((3, 0, 1), (4, 1, 0), (5, 0, 1), (6, 1, 0), (10, 0, 1), (11, 1, 0))
+    edges = ((3, 0, 1), (4, 1, 0), (4.5, 0, 1), (5, 1, 0), (8.5, 0, 1), (9, 1, 0))
     reset = " ".join(f"{start * clock:g} {before * vdd:g} {start * clock + 200e-12:g} {after * vdd:g}"
                      for start, before, after in edges)
     hold = f"{3 * clock:g} 0 {3 * clock + 200e-12:g} {vdd:g} {4 * clock:g} {vdd:g} {4 * clock + 200e-12:g} 0"
@@ -377,7 +378,7 @@ def detector_deck(header, netlist, vdd, f_cal, f_clk, amplitude_low, amplitude_h
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 4p {13.2 * clock:g} 0 16p",
+        f"tran 4p {11.2 * clock:g} 0 16p",
         "wrdata detector.txt v(det) v(inp) v(inn)",
         ".endc",
         ".end",
@@ -385,14 +386,14 @@ def detector_deck(header, netlist, vdd, f_cal, f_clk, amplitude_low, amplitude_h
 
 
 def read_detector(folder, f_cal, f_clk):
-    """det and the tone at the pins at the end of clock 4 of each level. The slope is per dB of
-    the tone as it reached the pins."""
+    """det and the tone at the pins at the end of the strobe clock of each level. The slope is
+    per dB of the tone as it reached the pins."""
     table = measure.read_table(folder / "detector.txt", ["v(det)", "v(inp)", "v(inn)"], 1000)
     time_axis = measure.column(table, "time")
     pins = differential(table, "v(inp)", "v(inn)") / 2
     clock = 1 / f_clk
     levels, amplitudes = [], []
-    for moment in (8 * clock, 13 * clock):
+    for moment in (7 * clock, 11 * clock):
         inside = time_axis <= moment
         if time_axis[-1] < moment or inside.sum() < 100:
             raise BenchError(f"the detector transient ends before {moment * 1e9:.0f} ns")
@@ -411,7 +412,7 @@ def read_detector(folder, f_cal, f_clk):
 
 def comparator_deck(header, netlist, vdd, f_clk, level):
     clock = 1 / f_clk
-    period = 5 * clock
+    period = 4 * clock
     first = 200e-9
     start, stop = (value / 1000 for value in COMPARATOR_SWEEP_MV)
     count = round((COMPARATOR_SWEEP_MV[1] - COMPARATOR_SWEEP_MV[0]) / COMPARATOR_STEP_MV)

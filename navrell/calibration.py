@@ -9,9 +9,8 @@ from navrell import measure
 from navrell.bench import ROOT, BenchError, includes, parameter, progress, run_ngspice
 
 BAND = (2.400e9, 2.4835e9)
-TRANSIENT_END = 1.72e-6
+TRANSIENT_END = 1.40e-6
 RESET_RELEASE = 25e-9
-CLOCKS = 81
 
 # logic and bridges
 LOGIC = """

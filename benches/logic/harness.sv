@@ -9,7 +9,7 @@ module search_harness #(
     input logic rst_n
 );
 
-    localparam int  SEARCH_CLOCKS = 81;
+    localparam int  SEARCH_CLOCKS = 65;
     localparam real RESET_LEVEL = 0.1;
 
     logic [3:0] code;
@@ -145,39 +145,48 @@ module search_harness #(
             compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
     end
 
-    // check each clock of the sequence
+    // check each half clock of the sequence
+    // The code's det_rst rises on the falling edge, so every clock is read in both halves.
     logic last_reset = 1'b0;
     logic last_hold = 1'b0;
 
-    always @(negedge clk) begin
+    task automatic check_half(input bit second);
+        if (index < 0) begin
+            compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+        end else if (index == 0) begin
+            compare_all(4'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0);
+        end else if (index < SEARCH_CLOCKS) begin : search_clock
+            int k;
+            int step;
+            k = (index - 1) / 4;
+            step = (index - 1) % 4;
+            compare_all(4'(k), 1'b1, step == 0 && second, step == 3 && keep[k], step == 2, 1'b0);
+
+            // flag hold beside det_rst
+            if (hold === 1'b1 && det_rst === 1'b1) begin
+                failures++;
+                note("hold and det_rst high together");
+            end
+            if (index > 1 && ((hold === 1'b1 && last_reset === 1'b1) || (det_rst === 1'b1 && last_hold === 1'b1))) begin
+                failures++;
+                note("hold and det_rst high within half a clock of each other");
+            end
+        end else begin
+            compare_all(best, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+        end
+        last_reset = det_rst;
+        last_hold = hold;
+    endtask
+
+    always @(posedge clk) begin
+        #(PERIOD / 4);
         if (armed) begin
             clocks++;
-            if (index < 0) begin
-                compare_all(4'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
-            end else if (index == 0) begin
-                compare_all(4'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0);
-            end else if (index < SEARCH_CLOCKS) begin : search_clock
-                int k;
-                int step;
-                k = (index - 1) / 5;
-                step = (index - 1) % 5;
-                compare_all(4'(k), 1'b1, step == 1, step == 4 && keep[k], step == 3, 1'b0);
-
-                // flag hold beside det_rst
-                if (hold === 1'b1 && det_rst === 1'b1) begin
-                    failures++;
-                    note("hold and det_rst high together");
-                end
-                if (index > 1 && ((hold === 1'b1 && last_reset === 1'b1) || (det_rst === 1'b1 && last_hold === 1'b1))) begin
-                    failures++;
-                    note("hold and det_rst high in adjacent clocks");
-                end
-            end else begin
-                compare_all(best, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
-            end
-            last_reset = det_rst;
-            last_hold = hold;
+            check_half(1'b0);
         end
+        #(PERIOD / 2);
+        if (armed)
+            check_half(1'b1);
     end
 
     // time the search

@@ -44,14 +44,14 @@ module reset_tb #(
         profiles++;
     endtask
 
-    // Assert rst_n inside the next clock, at least 0.1 ns clear of either clock edge, so that
-    // the reset never races a clock edge in the checks.
+    // Assert rst_n inside the next clock, at least 0.1 ns clear of either clock edge and of the
+    // checks a quarter clock after each edge, so that the reset never races them.
     task automatic strike();
         int unsigned point;
-        point = 100 + draw() % 9801 + 10000 * (draw() % 2);
+        point = 100 + draw() % 4801 + 5000 * (draw() % 4);
         @(posedge clk);
         #(point / 1000.0) rst_n = 1'b0;
-        if (harness.index < 81)
+        if (harness.index < 65)
             search_resets++;
         else
             receive_resets++;
@@ -66,7 +66,7 @@ module reset_tb #(
 
     // search to done and a little past
     task automatic finish();
-        repeat (81 + 2) @(posedge clk);
+        repeat (65 + 2) @(posedge clk);
         searches++;
     endtask
 
@@ -77,7 +77,7 @@ module reset_tb #(
 
         // reset during the search, and now and then from receive mode
         for (int n = 0; n < SEARCH_RESETS; n++) begin
-            repeat (draw() % 81) @(posedge clk);
+            repeat (draw() % 65) @(posedge clk);
             strike();
             release_reset();
             if (n % 3 == 2) begin

@@ -42,7 +42,7 @@ module search_tb #(
 
         @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
-        repeat (81 + RECEIVE_CLOCKS) @(posedge clk);
+        repeat (65 + RECEIVE_CLOCKS) @(posedge clk);
         @(negedge clk);
         profiles++;
     endtask
