@@ -35,14 +35,9 @@ XMsteer_diode steer_diode steer_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS
 XRsteer steer_diode steer_ref vss rppd w=1u l=76u $ 20 kohm, leaves 0.13 V or more across the pMOS tail
 
 * pMOS input pair with degeneration
-XMtail_p1 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, eight give 64 uA for fast first stage loads
-XMtail_p2 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p3 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p4 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p5 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p6 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p7 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMtail_p8 tail_p bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
+* Parallel units are drawn as one multi-finger device. The kit scales its mismatch with the
+* total area, as for separate units, and the transient evaluates one device instead of eight.
+XMtail_p tail_p bias_p vdd vdd sg13_lv_pmos w=64u l=1u ng=16 $ eight pMOS units, 64 uA for fast first stage loads
 XRdeg_p_det tail_p source_p_det vss rppd w=2u l=2.75u $ about 390 ohm, e0 = shift current times this
 XRdeg_p_held tail_p source_p_held vss rppd w=2u l=2.75u $ matched to the det side
 XMp_det stage1_det det source_p_det source_p_det sg13_lv_pmos w=60u l=1u ng=12 $ 60 um2 for 0.4 mV sigma, weak inversion, own well
@@ -51,27 +46,10 @@ XMp_held stage1_held held source_p_held source_p_held sg13_lv_pmos w=60u l=1u ng
 * Steering to the nMOS pair above the pMOS range
 * The standing current keeps the nMOS tail above the inject current while det sits at its reset
 * level. Without it tail_n floats up to vdd and needs far more than a clock to come back.
-XMsteer1 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, six take the whole tail
-XMsteer2 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMsteer3 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMsteer4 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMsteer5 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
-XMsteer6 steer steer_ref tail_p vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit
+XMsteer steer steer_ref tail_p vdd sg13_lv_pmos w=48u l=1u ng=12 $ six pMOS units take the whole tail
 XMsteer_keep steer bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, standing 8 uA keeps the nMOS mirror alive
-XMsteer_n1 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit, 6:8 to the nMOS tail
-XMsteer_n2 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMsteer_n3 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMsteer_n4 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMsteer_n5 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMsteer_n6 steer steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n1 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit, weak inversion keeps 0.1 V headroom
-XMtail_n2 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n3 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n4 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n5 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n6 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n7 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
-XMtail_n8 tail_n steer vss vss sg13_lv_nmos w=4u l=1u ng=1 $ nMOS unit
+XMsteer_n steer steer vss vss sg13_lv_nmos w=24u l=1u ng=6 $ six nMOS units, 6:8 to the nMOS tail
+XMtail_n tail_n steer vss vss sg13_lv_nmos w=32u l=1u ng=8 $ eight nMOS units, weak inversion keeps 0.1 V headroom
 
 * nMOS input pair with degeneration
 XMinject source_n_det inject_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pMOS unit, copies the inject reference for the nMOS pair
