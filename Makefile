@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 VVP := $(BUILD)/rtl/cal_search.vvp
 
-.PHONY: all rtl layout extract plot curves venv test signoff check typ model logic flow crossings tank-scan mismatch-slow-cold startup model-records touchstone clean
+.PHONY: all rtl layout extract plot curves venv test signoff check typ model logic flow crossings tank-scan mismatch-slow-cold startup model-records per-finger touchstone clean
 
 all: rtl layout
 
@@ -87,6 +87,9 @@ mismatch-slow-cold: rtl extract
 
 startup: rtl extract
 	$(SIGNOFF) run records/startup.toml --only spec
+
+per-finger: rtl extract
+	$(SIGNOFF) run records/per_finger.toml --only spec
 
 model-records: extract
 	for corner in typ slow_hot slow_cold fast_cold typ_cold typ_hot; do \
