@@ -15,19 +15,24 @@ XCf vbn vss cap_cmim w=30u l=30u
 XMt tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=60
 
 * replica current
-* sink of one reference copy into a pMOS mirror of 1:1
+* one reference copy into a pMOS mirror of 1:2
 XMs pd vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XMps vg pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+* 2.5 uA/um, so XMps stays saturated at slow_hot with only 0.24 V between vdd and vg. At 5 uA/um
+* it fell 26 mV below its Vdsat there.
+XMpd pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMps vg pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * input replica
-* 10 uA/um in 5u fingers, as M1 carries, so vg sits one M1 gate-source voltage above the replica source
-XMr vg vg x vss sg13_lv_nmos w=10u l=0.13u ng=2
+* One 2.5u finger at 200 uA runs at nine times M1's current density, so vg stands about 0.18 V
+* more above x than M1's gate stands above the tail. Most of the tail's level comes from this
+* offset, which rises with temperature as the tail's Vdsat does. A 10% wider finger lowers the
+* tail by 13 mV.
+XMr vg vg x vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
-* tail headroom
-* 2.5 kohm at 100 uA puts the replica source, and so the tail node, near 0.24 V, which splits
-* the stack between the tail and M1 at slow_cold (headroom bench)
-XRx x vss vss rppd w=0.5u l=4.5u
+* tail replica
+* The tail's finger and gate in ten fingers, so 200 uA is under half of what it could sink and it
+* sits in triode near 40 mV, following the tail's process and temperature instead of a resistor's
+XMx x vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10
 
 * gate bias bypass
 XCv vg vss cap_cmim w=30u l=30u

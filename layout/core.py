@@ -334,7 +334,7 @@ def draw_tail_mirror():
     drawing.rect(TOPMETAL1, vbn_x - 1.05, cap_y + 29.0, vbn_x + 1.05, 6.55)
 
     # Place the reference filter resistor above the row
-    band = 15.0
+    band = 17.5
     filter_resistor = drawing.pcell("rppd", w=0.5e-6, l=20e-6, b=0)
     drawing.place(filter_resistor, vbn_x - 0.25, band)
     drawing.via(METAL1, METAL3, vbn_x, band - 0.44)
@@ -344,55 +344,79 @@ def draw_tail_mirror():
     drawing.rect(METAL3, iref_x - 0.35, -0.95, iref_x + 0.35, band + 20.79)
 
     # Place the pMOS mirror on one active, gates shared
-    # The drain pairs run pd, vg, vg, pd, so that both halves of the 1:1 mirror share one centroid.
-    # Even strips are vdd.
+    # The 12 drain strips run vg, pd, vg, vg, pd, vg, vg, pd, vg, vg, pd, vg, so the 8 fingers of pd
+    # and the 16 of vg share one centroid. Even strips are vdd.
     mirror_x = 36.0
-    pmos = drawing.pcell("pmos", w=20e-6, l=length * 1e-6, ng=4)
+    fingers = 24
+    pmos = drawing.pcell("pmos", w=5e-6 * fingers, l=length * 1e-6, ng=fingers)
     drawing.place(pmos, mirror_x, band)
-    drawing.place(pmos, mirror_x + 3.52, band)
-    pstrips = _tail_mirror_strips(mirror_x, 9, length)
-    middle = _tail_mirror_strap(drawing, _tail_mirror_gates(mirror_x, 8, length), band + 5.18)
-    drawing.rect(METAL1, mirror_x - 0.9, middle - 0.15, pstrips[8] - 0.2, middle + 0.15)
-    for strip in (pstrips[1], pstrips[7]):
+    pstrips = _tail_mirror_strips(mirror_x, fingers + 1, length)
+    pd_strips = [pstrips[index] for index in (3, 9, 15, 21)]
+    vg_strips = [pstrips[index] for index in (1, 5, 7, 11, 13, 17, 19, 23)]
+    middle = _tail_mirror_strap(drawing, _tail_mirror_gates(mirror_x, fingers, length), band + 5.18)
+    drawing.rect(METAL1, mirror_x - 0.9, middle - 0.15, pstrips[-1] - 0.2, middle + 0.15)
+    for strip in pd_strips:
         drawing.rect(METAL1, strip, band + 4.9, strip + 0.16, middle)
 
     # Tie the NWell to vdd
     ntap = drawing.pcell("ntap1", w=1e-6, l=5e-6)
-    taps = [mirror_x - 2.2, mirror_x + 8.34]
+    taps = [mirror_x - 2.2, pstrips[-1] + 1.23]
     for x in taps:
         drawing.place(ntap, x, band)
-    drawing.rect(NWELL, mirror_x - 2.8, band - 0.6, mirror_x + 9.94, band + 5.9)
+    drawing.rect(NWELL, mirror_x - 2.8, band - 0.6, taps[1] + 1.6, band + 5.9)
 
     # Run the vdd and vg buses over the pMOS
-    drawing.rect(METAL2, mirror_x - 2.2, band + 0.3, mirror_x + 9.4, band + 2.3)
+    drawing.rect(METAL2, mirror_x - 2.2, band + 0.3, taps[1] + 1.06, band + 2.3)
     _tail_mirror_vias(drawing, pstrips[0::2], band + 1.3)
     for x in taps:
         drawing.via(METAL1, METAL2, x + 0.5, band + 1.3, columns=2, rows=3)
     vg_x = 52.5
-    drawing.rect(METAL2, pstrips[3] - 0.2, band + 2.8, vg_x + 0.35, band + 4.6)
-    _tail_mirror_vias(drawing, [pstrips[3], pstrips[5]], band + 3.7)
+    drawing.rect(METAL2, vg_strips[0] - 0.2, band + 2.8, vg_strips[-1] + 0.36, band + 4.6)
+    _tail_mirror_vias(drawing, vg_strips, band + 3.7)
 
     # Route pd from the row to the pMOS gates
     drawing.rect(METAL2, 32.0, 6.1, 33.0, band + 5.54)
     drawing.rect(METAL2, 32.0, band + 5.14, mirror_x - 0.3, band + 5.54)
     drawing.via(METAL1, METAL2, mirror_x - 0.6, middle, columns=1, rows=1)
 
-    # Place the input replica and its source resistor
-    replica_x = 48.0
-    replica = drawing.pcell("nmos", w=10e-6, l=0.13e-6, ng=2)
-    drawing.place(replica, replica_x, band)
-    pad_x, pad_y = _tail_mirror_diode(drawing, replica_x, band, 0.13)
-    rstrips = _tail_mirror_strips(replica_x, 3, 0.13)
-    for strip in (rstrips[0], rstrips[2]):
-        drawing.rect(METAL1, strip, band - 1.05, strip + 0.16, band)
-    drawing.rect(METAL1, rstrips[0], band - 1.05, rstrips[2] + 0.16, band - 0.75)
-    headroom = drawing.pcell("rppd", w=0.5e-6, l=4.5e-6, b=0)
-    drawing.place(headroom, replica_x + 0.41, band - 5.68)
-    drawing.rect(METAL1, replica_x + 0.43, 7.5, replica_x + 0.89, band - 5.81)
+    # Place the tail replica between the tie row and the pMOS
+    # Even strips are vss and run down to the tie row, odd strips are x.
+    low = 9.0
+    replica_tail = drawing.pcell("nmos", w=50e-6, l=length * 1e-6, ng=10)
+    drawing.place(replica_tail, mirror_x, low)
+    xstrips = _tail_mirror_strips(mirror_x, 11, length)
+    _tail_mirror_strap(drawing, _tail_mirror_gates(mirror_x, 10, length), low + 5.18)
+    drawing.rect(METAL1, xstrips[0] + 0.38, low + 5.19, xstrips[-1] - 0.22, low + 5.49)
+    for strip in xstrips[0::2]:
+        drawing.rect(METAL1, strip, 7.5, strip + 0.16, low)
 
-    # Join the replica and the bypass MIM to vg
-    drawing.via(METAL1, METAL2, pad_x, pad_y, columns=1, rows=1)
-    drawing.rect(METAL2, pad_x - 0.1, band + 4.5, pad_x + 0.1, pad_y + 0.145)
+    # Bring vbn up from the row's gate line on Metal3, between two row strips
+    vbn_riser = strips[45] + 0.52
+    bottom = drawing.via(METAL1, METAL3, vbn_riser, 5.34, columns=1, rows=1)
+    top = drawing.via(METAL1, METAL3, vbn_riser, low + 5.34, columns=1, rows=1)
+    drawing.rect(METAL3, bottom.left, bottom.bottom, bottom.right, top.top)
+    for y in (5.34, low + 5.34):
+        drawing.rect(METAL2, vbn_riser - 0.2, y - 0.2, vbn_riser + 0.2, y + 0.2)
+
+    # Place the input replica beside it
+    # A single 0.13 um gate is too short for a contact, so a poly pad takes one above the active.
+    input_x, input_y = 47.0, 11.0
+    replica_input = drawing.pcell("nmos", w=2.5e-6, l=0.13e-6, ng=1)
+    drawing.place(replica_input, input_x, input_y)
+    source, drain = _tail_mirror_strips(input_x, 2, 0.13)
+    gate = input_x + 0.34 + 0.065
+    drawing.rect(GATPOLY, gate - 0.18, input_y + 2.68, gate + 0.18, input_y + 3.0)
+    drawing.rect(CONT, gate - 0.08, input_y + 2.76, gate + 0.08, input_y + 2.92)
+    drawing.rect(METAL1, gate - 0.13, input_y + 2.69, drain + 0.16, input_y + 2.99)
+    drawing.rect(METAL1, drain, input_y + 2.5, drain + 0.16, input_y + 2.99)
+
+    # Join x on Metal2
+    drawing.rect(METAL2, xstrips[1] - 0.1, 11.0, source + 0.25, 12.0)
+    _tail_mirror_vias(drawing, xstrips[1::2] + [source], 11.5, rows=1)
+
+    # Join the input replica and the bypass MIM to vg
+    drawing.rect(METAL1, drain, input_y + 1.7, vg_x, input_y + 2.1)
+    drawing.via(METAL1, TOPMETAL1, vg_x, input_y + 1.9)
     drawing.via(METAL2, TOPMETAL1, vg_x, band + 3.7)
     drawing.rect(TOPMETAL1, vg_x - 1.05, cap_y + 29.0, vg_x + 1.05, band + 4.75)
 
