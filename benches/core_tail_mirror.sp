@@ -1,8 +1,9 @@
 * Tail mirror current at the working tail voltage
 .include ../circuits/tail_mirror.sp
 
-* Hold the tail at its working level. The headroom bench finds 0.247 V there at typ in receive
-* mode, code 8, with the drawn tail mirror.
+* Hold the tail near its working level. The headroom bench finds 0.265 V there at typ in receive
+* mode, code 8, with the drawn tail mirror. The row was set at 0.247 V, where the tail carries
+* 1.2% less than at 0.265 V.
 .param v_tail=0.247
 
 * Supply and reference

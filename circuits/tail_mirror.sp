@@ -15,23 +15,21 @@ XCf vbn vss cap_cmim w=30u l=30u
 XMt tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=60
 
 * replica current
-* one reference copy into a pMOS mirror of 1:2
+* one reference copy into a pMOS mirror of 1:2, at 2.5 uA/um so that XMps stays saturated with
+* 0.24 V across it at slow_hot
 XMs pd vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-* 2.5 uA/um, so XMps stays saturated at slow_hot with only 0.24 V between vdd and vg. At 5 uA/um
-* it fell 26 mV below its Vdsat there.
 XMpd pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 XMps vg pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * input replica
-* One 2.5u finger at 200 uA runs at nine times M1's current density, so vg stands about 0.18 V
-* more above x than M1's gate stands above the tail. Most of the tail's level comes from this
-* offset, which rises with temperature as the tail's Vdsat does. A 10% wider finger lowers the
-* tail by 13 mV.
+* One 2.5u finger at 200 uA runs at nine times M1's current density, so vg stands about 0.2 V
+* further above x than M1's gate stands above the tail. This offset grows with temperature, as
+* the tail's Vdsat does, and sets most of the tail's level.
 XMr vg vg x vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * tail replica
-* The tail's finger and gate in ten fingers, so 200 uA is under half of what it could sink and it
-* sits in triode near 40 mV, following the tail's process and temperature instead of a resistor's
+* The tail's own finger and gate, ten fingers wide, so 200 uA is under half of what it can sink
+* and it sits in triode at 35 to 52 mV, so no resistor corner enters the tail's level.
 XMx x vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10
 
 * gate bias bypass

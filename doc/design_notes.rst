@@ -391,3 +391,67 @@ and the cascode share keeps its phase (1.013 to 1.016 at about -18 degrees). Ls 
 at 0.73 nH, and the model's noise figure lies within 0.08 dB of the transistors at typ,
 slow_cold and fast_cold, and 0.15 dB above them at slow_hot (make model-records on commit
 6510e4c, against the transistors of the clean-clone CI run of commit 93f07b9).
+
+Tail drain level from a replica of the tail
+-------------------------------------------
+
+The rppd XRx that set the replica source x, and with it the tail's drain level, is gone. In
+its place XMx, ten fingers of the tail's own 5 um finger with its gate on vbn, sinks the
+200 uA of the input replica XMr. It could sink more than twice that, so it sits in triode and
+holds x at 35 to 52 mV. XMr is a single 2.5 um finger of M1's gate length at nine times M1's
+current density, so vg stands about 0.2 V further above x than M1's gate stands above the
+tail. That offset grows with temperature, as the tail's Vdsat does, and no resistor enters
+the tail's level. The 200 uA come from one reference copy through a pMOS mirror of 1:2 at
+2.5 uA/um. Every current still derives from iref, with no loop.
+
+The headroom bench on the extracted tail mirror of commit dd4704c (``signoff sim`` of one
+corner, outside CI) gives the figures below, in mV. The tail at ss_bcs_low went from 21.1 mV
+below its Vdsat to 41.4 mV above it, and slow_hot and ss_bcs_low now agree, because they
+differ only in the resistor corner.
+
+============  ========  ==========  ===========  ======  ===========  ===========
+Corner        Tail Vds  Tail Vdsat  Tail margin  M1 Vds  M1 margin    M3 margin
+============  ========  ==========  ===========  ======  ===========  ===========
+typ           265.2     186.2       79.0         385.8   227.9        373.5
+slow_hot      256.9     215.5       41.4         264.8   95.1         371.1
+slow_cold     216.0     154.0       62.0         247.7   110.1        471.4
+fast_cold     270.2     155.3       115.0        504.8   363.4        387.4
+ff_hot_low    277.8     216.3       61.5         337.2   158.5        265.0
+ss_cold_high  254.1     154.0       100.1        431.3   298.3        489.1
+ss_bcs_low    256.9     215.5       41.4         265.0   95.3         374.0
+ss_bcs_high   254.1     154.0       100.1        431.4   298.4        491.1
+ff_wcs_low    277.8     216.3       61.5         337.0   158.2        261.9
+ff_wcs_high   270.2     155.3       114.9        504.7   363.2        385.3
+============  ========  ==========  ===========  ======  ===========  ===========
+
+The sizes were found on an operating-point deck of the receive-mode stack (the tail mirror,
+the pair, the coils and the drain stoppers, all schematic), written outside the project and
+not committed. With XRx it reproduced the headroom bench within 0.1 mV at all ten corners.
+Three versions failed on it first:
+
+- XMx sized to sink exactly its current (10 um for 100 uA, XMr as before) sat at the edge of
+  saturation, where x follows every small error of the mirrored current. The tail came out
+  28.7 mV above its Vdsat at slow_hot and 346.7 mV above it at fast_cold.
+- A wider XMx (12 to 30 um) with XMr at M1's density holds x well below the tail's Vdsat. The
+  tail fell below its Vdsat at every corner but fast_cold, by 50.3 mV at slow_cold with 12 um.
+- XMr at 5 um and 200 uA with XMx at 25 um left XMx near its knee, while the mirrored current
+  rose 15% from 1.08 to 1.32 V at ss and -40 C, because the sink copy's drain follows vdd. The
+  tail then ranged from 32.2 mV above its Vdsat at slow_cold to 186.3 mV at fast_cold. Taking
+  most of the level from the denser XMr and putting XMx deeper into triode narrowed this to
+  the 41 to 115 mV above.
+
+The pMOS mirror at 5 uA/um, as it was, sat 23 mV below its own Vdsat at slow_hot with 200 uA,
+because vg leaves it only 0.24 V there. At 2.5 uA/um it keeps 27 mV.
+
+Note that the tail's level now rests on XMr. On the same deck a 10% wider XMr lowers the tail
+by 13 mV at slow_cold, and a 5% change of the pMOS mirror's ratio moves it by 7 mV. At
+slow_cold the stack leaves the tail and M1 only 22 mV between their two budgets, so the
+mismatch of XMr (0.33 um2 of gate) against M1 is the largest risk to those rows. Mismatch
+was not simulated.
+
+Receive power at typ rises from 3.619 mW (clean-clone CI run of commit 82cae6c) to 3.793 mW
+(power bench at typ, commit dd4704c). The differential and common-mode mu at slow_cold,
+1.0058 and 1.0093, are the same as with XRx (stability bench at slow_cold on commit dd4704c
+and on its parent). The tail mirror's own row gives 2.708 mA at typ with the tail held at
+0.247 V (core_tail_mirror, commit dd4704c), and 2.739 mA with the tail at its working level of
+0.265 V (the same deck with only the tail's level changed, outside the project).
