@@ -449,9 +449,15 @@ slow_cold the stack leaves the tail and M1 only 22 mV between their two budgets,
 mismatch of XMr (0.33 um2 of gate) against M1 is the largest risk to those rows. Mismatch
 was not simulated.
 
-Receive power at typ rises from 3.619 mW (clean-clone CI run of commit 82cae6c) to 3.793 mW
-(power bench at typ, commit dd4704c). The differential and common-mode mu at slow_cold,
-1.0058 and 1.0093, are the same as with XRx (stability bench at slow_cold on commit dd4704c
-and on its parent). The tail mirror's own row gives 2.708 mA at typ with the tail held at
+Receive power at typ rises from 3.620 mW to 3.793 mW for the extra 145 uA of the replica
+branch (power bench at typ on commit dd4704c and on its parent). The differential and
+common-mode mu, 1.0058 and 1.0093 at slow_cold and 1.0124 and 1.0160 at slow_hot, are those of
+the parent within 0.0001 (stability bench at both corners on commit dd4704c and on its
+parent). The tail mirror's own row gives 2.708 mA at typ with the tail held at
 0.247 V (core_tail_mirror, commit dd4704c), and 2.739 mA with the tail at its working level of
 0.265 V (the same deck with only the tail's level changed, outside the project).
+
+The whole-circuit calibration at slow_cold still keeps code 8 with every row met: 24.15 dB at
+2.400 GHz, 24.33 dB at 2.4835 GHz, a noise figure of 2.89 dB, S11 of -13.27 dB and the gain
+peak 13 MHz from f_cal (calibrate at slow_cold on commit dd4704c, outside CI). Its transient
+took 393 CPU-seconds while other calibrations shared the machine.
