@@ -15,19 +15,22 @@ XCf vbn vss cap_cmim w=30u l=30u
 XMt tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=60
 
 * replica current
-* sink of one reference copy into a pMOS mirror of 1:1
+* one reference copy into a pMOS mirror of 1:2, at 2.5 uA/um so that XMps stays saturated with
+* 0.24 V across it at slow_hot
 XMs pd vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XMps vg pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XMpd pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMps vg pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * input replica
-* 10 uA/um in 5u fingers, as M1 carries, so vg sits one M1 gate-source voltage above the replica source
-XMr vg vg x vss sg13_lv_nmos w=10u l=0.13u ng=2
+* One 2.5u finger at 200 uA runs at nine times M1's current density, so vg stands about 0.2 V
+* further above x than M1's gate stands above the tail. This offset grows with temperature, as
+* the tail's Vdsat does, and sets most of the tail's level.
+XMr vg vg x vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
-* tail headroom
-* 2.5 kohm at 100 uA puts the replica source, and so the tail node, near 0.24 V, which splits
-* the stack between the tail and M1 at slow_cold (headroom bench)
-XRx x vss vss rppd w=0.5u l=4.5u
+* tail replica
+* The tail's own finger and gate, ten fingers wide, so 200 uA is under half of what it can sink
+* and it sits in triode at 35 to 52 mV, so no resistor corner enters the tail's level.
+XMx x vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10
 
 * gate bias bypass
 XCv vg vss cap_cmim w=30u l=30u
