@@ -100,7 +100,7 @@ no tone every code gives the same level, the search keeps code 0, and the tank s
 2.61 GHz or above, outside the band.
 
 The search spends one clock with ``sense_en``, ``det_rst`` and ``hold`` high, which sets
-both detector capacitors to the reset level. It then spends five clocks of 20 ns on each
+both detector capacitors to the reset level. It then spends four clocks of 20 ns on each
 code from 0 to 15.
 
 .. list-table::
@@ -110,24 +110,23 @@ code from 0 to 15.
      - Outputs
      - Action
    * - 1
-     - ``code`` = k
-     - The tank settles on the new code
+     - ``code`` = k, and ``det_rst`` = 1 from the falling clock edge
+     - The tank settles on the new code, then the detector capacitor is reset
    * - 2
-     - ``det_rst`` = 1
-     - The detector capacitor is reset
-   * - 3
      - ``det_rst`` = 0
      - The rectifier charges the detector capacitor
-   * - 4
+   * - 3
      - ``strobe`` = 1
      - The comparator decides det against held
-   * - 5
+   * - 4
      - ``hold`` = 1 if k = 0 or ``beat``
      - The held level and the best code are updated
 
-After code 15 the logic drives the best code, drops ``sense_en`` and raises ``done``, 81
-clocks (1.62 us) after the first clock. With ``rst_n`` released at the earliest allowed
-time, calibration therefore ends about 2.2 us after ``vdd`` and ``iref`` settle.
+``det_rst`` rises half a clock after ``hold`` falls, so the reset switch never meets a hold
+switch that is still closing. After code 15 the logic drives the best code, drops
+``sense_en`` and raises ``done``, 65 clocks (1.30 us) after the first clock. With ``rst_n``
+released at the earliest allowed
+time, calibration therefore ends about 1.9 us after ``vdd`` and ``iref`` settle.
 ``rst_n`` low at any time returns every output to its reset value (code 0, all controls
 low), and its next rise starts a new search.
 

@@ -461,3 +461,46 @@ The whole-circuit calibration at slow_cold still keeps code 8 with every row met
 2.400 GHz, 24.33 dB at 2.4835 GHz, a noise figure of 2.89 dB, S11 of -13.27 dB and the gain
 peak 13 MHz from f_cal (calibrate at slow_cold on commit dd4704c, outside CI). Its transient
 took 393 CPU-seconds while other calibrations shared the machine.
+
+Calibration transient over its budget on the merged core
+--------------------------------------------------------
+
+With the drawn blocks merged into multi-finger devices, the typ calibration still took 313
+CPU-seconds against the plan's 300 (``signoff sim`` of calibrate at typ on commit 4772528,
+with two to four other simulations running), for 110,016 time points over 1.72 us. A 0.25 us
+slice of the same deck was then run in six versions side by side, so that all saw the same
+load:
+
+========================================  ==========
+Version of the slice                      CPU-s
+========================================  ==========
+as run                                    60.5
+without the detector and the comparator   21.4
+without the comparator                    34.1
+without the detector                      44.5
+without the drawn blocks' extracted C     57.4
+without the tone                          39.5
+========================================  ==========
+
+Every version took the same number of steps (about 16,000, at the 16 ps ceiling), so the cost
+is the cost of a step, and the comparator alone took 40% of it. Of its 74 transistors, 28
+were parallel units of four bias branches, repeated so that each would draw its own mismatch.
+The kit scales a device's threshold spread with its total area, so one multi-finger device
+of the same total width has the same spread as the separate units. Written that way, the
+slice took 49.4 CPU-seconds against 56.4 for the version as run, in a second pair run side by
+side. The comparator bench at typ gives a threshold of 2.92 to 3.01 mV and a resolve time of
+0.74 ns with the merged units (commit 5003e00, outside CI).
+
+The search also spends four clocks a code instead of five. The code change and the detector
+reset share the first clock, and ``det_rst`` rises at its falling edge, half a clock after
+``hold`` falls, because the reset switch discharging C_det while the hold switch is still
+closing would pull held down. The transient then ends at 1.40 us with 89,615 time points.
+The reset of C_det alone takes well under the 10 ns it now gets (the plan's reset budget was
+10 ns for both capacitors), and the rectifier still has a whole clock before the strobe.
+
+KLU in place of ngspice's own sparse solver gave nothing: 89.2 against 87.2 CPU-seconds on a
+0.4 us slice. With both changes the typ calibration took 236 CPU-seconds and kept code 12
+with the same gains, noise figure, S11 and peak error as before (calibrate at typ on commit
+5003e00, three to four other simulations running). Note that the CPU time of one run moves
+by a fifth or more with the load on the machine. The figures of record are those of the CI
+run in the README.

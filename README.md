@@ -180,19 +180,19 @@ without the ramp. With no tone every code gives the same detector level, the sea
 keeps code 0, and the tank then sits at 2.61 GHz or above, far outside the band.
 
 The search first spends one clock with `sense_en`, `det_rst` and `hold` high, which
-sets both detector capacitors to the reset level. It then spends five clocks of 20 ns
+sets both detector capacitors to the reset level. It then spends four clocks of 20 ns
 on each code from 0 to 15.
 
 | Clock | Outputs | Action |
 |---|---|---|
-| 1 | `code` = k | The tank settles on the new code |
-| 2 | `det_rst` = 1 | The detector capacitor is reset |
-| 3 | `det_rst` = 0 | The rectifier charges the detector capacitor |
-| 4 | `strobe` = 1 | The comparator decides det against held |
-| 5 | `hold` = 1 if k = 0 or `beat` | The held level and the best code are updated |
+| 1 | `code` = k, `det_rst` = 1 from the falling edge | The tank settles on the new code, then the detector capacitor is reset |
+| 2 | `det_rst` = 0 | The rectifier charges the detector capacitor |
+| 3 | `strobe` = 1 | The comparator decides det against held |
+| 4 | `hold` = 1 if k = 0 or `beat` | The held level and the best code are updated |
 
-After code 15 the logic drives the best code, drops `sense_en` and raises `done`,
-81 clocks (1.62 us) after the first clock.
+`det_rst` rises half a clock after `hold` falls, so the reset switch never meets a hold switch
+that is still closing. After code 15 the logic drives the best code, drops `sense_en` and
+raises `done`, 65 clocks (1.30 us) after the first clock.
 
 ## Repository
 
