@@ -495,8 +495,8 @@ The search also spends four clocks a code instead of five. The code change and t
 reset share the first clock, and ``det_rst`` rises at its falling edge, half a clock after
 ``hold`` falls, because the reset switch discharging C_det while the hold switch is still
 closing would pull held down. The transient then ends at 1.40 us with 89,615 time points.
-The reset of C_det alone takes well under the 10 ns it now gets (the plan's reset budget was
-10 ns for both capacitors), and the rectifier still has a whole clock before the strobe.
+The reset of C_det now gets 10 ns instead of 20, and the rectifier still has a whole clock
+before the strobe.
 
 KLU in place of ngspice's own sparse solver gave nothing: 89.2 against 87.2 CPU-seconds on a
 0.4 us slice. With both changes the typ calibration took 236 CPU-seconds and kept code 12
