@@ -132,8 +132,15 @@ and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN`
 means that every failure is on the pending list in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine (a Python virtual environment with
-the pinned packages of `requirements.txt`, and the search logic compiled for d_cosim):
+Two commands do everything on a fresh machine. Both create the Python virtual environment
+with the pinned packages of `requirements.txt` when it is missing.
+
+| Command | What it does | What it prints |
+|---|---|---|
+| `make check` | Builds the logic and the drawn core, extracts the core and merges its fingers, runs the unit tests, then `signoff run` of `signoff/core.toml` and `signoff/navrell.toml` | Each bench's figures at each corner, each row's verdict, `SIGNOFF PASS core`, the verdict of `navrell` and the pending list |
+| `make test` | Runs the unit tests of the measurement, merge, design, model, flow and rule code | pytest's count of passed and failed tests |
+
+The other targets run one part:
 
 | Command | What it does |
 |---|---|
@@ -142,13 +149,14 @@ the pinned packages of `requirements.txt`, and the search logic compiled for d_c
 | `make logic` | Runs the search logic's testbench in Verilator and its reset test in Icarus |
 | `make flow` | Takes the search logic through the stock OpenROAD flow and prints its slacks |
 | `make layout` | Draws the core from the kit's PCells into `build/layout/` |
-| `make check` | Runs the unit tests, then `signoff run` of `signoff/core.toml` and `signoff/navrell.toml`, and prints the pending list |
+| `make extract` | Writes Magic's netlists of the core to `build/extracted/` and the merged ones to `build/merged/` |
 | `make touchstone CORNER=typ` | Writes the calibrated LNA's four-port S-parameters to `build/touchstone/` |
 
 The records outside CI have targets of their own, each with its configuration in
 `records/`: `make crossings`, `make mismatch-slow-cold`, `make startup`,
-`make tank-scan` and `make model-records`. `make plot` draws `doc/core_layout.png` from the
-GDS, and `make curves` draws the datasheet's curves from a sign-off run's folders.
+`make tank-scan`, `make model-records` and `make per-finger`. `make plot` draws
+`doc/core_layout.png` from the GDS, and `make curves` draws the datasheet's curves from a
+sign-off run's folders.
 
 `.ci/run` installs what it needs and calls `make check`.
 
