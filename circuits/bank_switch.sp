@@ -9,14 +9,13 @@
 * The feed pMOS cuts the diode from vdd while the bit is on, and the nMOS pull-downs
 * then hold the nodes at vss.
 
-* The drawn switch is extracted finger by finger, and each finger then carries the gate
-* fringe of a single-gate device (cfrw is divided by ng in the kit's model), which puts
-* about 0.46 fF/um on ap and an, well above what this schematic gives. The strips of a
-* finger add about 0.1 fF/um between ap and an. Bit 3 is sized at the floor set by
-* bank_switch_ron3 at slow_hot, so its off ratio stays above the budget when extracted.
+* Every bit's switch is 2^k fingers of bit 0's, so each on bit has the Q of bit 3 and
+* each step comes from its capacitors. A bit narrowed below its share loses Q with the
+* corner, and the tank then dips at every code that turns it on. Bit 3 sits at the floor
+* of bank_switch_ron3 at slow_hot, extracted.
 
 * bit 3
-XM3 ap3 code3 an3 vss sg13_lv_nmos w=21.8u l=0.13u ng=5 ; ron3 39.5 ohm at slow_hot, extracted
+XM3 ap3 code3 an3 vss sg13_lv_nmos w=22.8u l=0.13u ng=8 ; ron3 under 40 ohm at slow_hot, extracted
 XF3 feed3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp3 ap3 ap3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap3
 XDn3 an3 an3 feed3 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp3
@@ -24,7 +23,7 @@ XLp3 ap3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn3 an3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp3
 
 * bit 2
-XM2 ap2 code2 an2 vss sg13_lv_nmos w=5.1u l=0.13u ng=3 ; keeps the typ range across 2.27 to 2.61 GHz
+XM2 ap2 code2 an2 vss sg13_lv_nmos w=11.4u l=0.13u ng=4 ; half of bit 3
 XF2 feed2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp2 ap2 ap2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap2
 XDn2 an2 an2 feed2 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp2
@@ -32,7 +31,7 @@ XLp2 ap2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn2 an2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp2
 
 * bit 1
-XM1 ap1 code1 an1 vss sg13_lv_nmos w=1.83u l=0.13u ng=3 ; same as XM2
+XM1 ap1 code1 an1 vss sg13_lv_nmos w=5.7u l=0.13u ng=2 ; quarter of bit 3
 XF1 feed1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp1 ap1 ap1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap1
 XDn1 an1 an1 feed1 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp1
@@ -40,8 +39,7 @@ XLp1 ap1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, DC level only
 XLn1 an1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; same as XLp1
 
 * bit 0
-* Fingers stay at 0.3 um or wider, where the PCell draws its diffusion at the drawn width.
-XM0 ap0 code0 an0 vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ; off ratio 0.096 at fast_cold, extracted
+XM0 ap0 code0 an0 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ; one finger of bit 3
 XF0 feed0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, carries leakage only
 XDp0 ap0 ap0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, least capacitance on ap0
 XDn0 an0 an0 feed0 vdd sg13_lv_pmos w=0.15u l=0.13u ; same as XDp0

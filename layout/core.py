@@ -415,7 +415,8 @@ def _bank_switch_boxes(drawing, cell, layer):
 
 def _bank_switch_bit(drawing, bit, switch, comb, edge):
     """One bit from edge on, ap and its bias above the switch, an and its bias below as a mirror image."""
-    active = _bank_switch_boxes(drawing, switch, ACTIV)[0]
+    actives = _bank_switch_boxes(drawing, switch, ACTIV)
+    active = db.DBox(actives[0].left, actives[0].bottom, actives[-1].right, actives[-1].top)
     strips = _bank_switch_boxes(drawing, switch, METAL1)
     gates = _bank_switch_boxes(drawing, switch, GATPOLY)
     x0 = edge + max(0.0, 3.095 - active.right)
@@ -519,19 +520,40 @@ def _bank_switch_bit(drawing, bit, switch, comb, edge):
             "vss": pull_x + 0.15, "vdd": tap_x + 0.5}
 
 
+def _bank_switch_device(drawing, bit, fingers):
+    """Bit k's switch, 2^k fingers of bit 0's, as two halves when it has more than one finger."""
+    if fingers == 1:
+        return drawing.pcell("nmos", w=BANK_FINGER, l=0.13e-6, ng=1)
+
+    # Two halves side by side alternate the strips across the gap, so that ap and an each get
+    # one outer strip and the same diffusion. One device with an even finger count would give
+    # ap both outer strips.
+    half = drawing.pcell("nmos", w=BANK_FINGER * fingers / 2, l=0.13e-6, ng=fingers // 2)
+    device = drawing.layout.create_cell(f"bank_switch_bit{bit}")
+    width = half.dbbox().width()
+    for x in (0.0, width + BANK_GAP):
+        device.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DVector(x, 0.0))))
+    return device
+
+
+# Each finger is 2.85 um wide. The halves' active areas stand 0.3 um apart.
+BANK_FINGER = 2.85e-6
+BANK_GAP = 0.3
+
+
 def draw_bank_switch():
     drawing = Drawing("bank_switch")
 
     # Combs are sized for 0.3 V peak a side at 2.44 GHz, which drives 0.52 mA rms through
     # bit 3. The SG13G2 Process Specification (current densities) allows 0.36 mA on a Metal1
     # line up to 0.36 um wide and 1 mA/um above, so bit 3 takes 0.52 um and the others 0.16 um.
-    switches = [(3, 21.8e-6, 5, 0.52), (2, 5.1e-6, 3, 0.16), (1, 1.83e-6, 3, 0.16), (0, 0.55e-6, 1, 0.16)]
+    switches = [(3, 8, 0.52), (2, 4, 0.16), (1, 2, 0.16), (0, 1, 0.16)]
 
     # place the bits in bit order
     bits = []
     edge = 0.0
-    for bit, width, fingers, comb in switches:
-        switch = drawing.pcell("nmos", w=width, l=0.13e-6, ng=fingers)
+    for bit, fingers, comb in switches:
+        switch = _bank_switch_device(drawing, bit, fingers)
         placed = _bank_switch_bit(drawing, bit, switch, comb, edge)
         bits.append(placed)
         edge = placed["right"] + 1.2
