@@ -2,15 +2,18 @@
 .subckt navrell inp inn outp outn iref code3 code2 code1 code0 sense_en det_rst hold strobe beat vdd vss
 
 * input DC blocks
-* 5.4 pF, 12 ohm at 2.44 GHz, absorbed into the input resonance
-XCinp inp lgp cap_cmim w=60u l=60u
-XCinn inn lgn cap_cmim w=60u l=60u
+* 10 pF, 6.5 ohm at 2.44 GHz, absorbed into the input resonance. With the pair's fingers
+* merged, M1's gate carries about 80 fF less than Magic's per-finger netlist gave, which
+* raised the input resonance. The larger block and the longer Lg pull it back down.
+XCinp inp lgp cap_cmim w=81.6u l=81.6u
+XCinn inn lgn cap_cmim w=81.6u l=81.6u
 
 * gate coils
-* 5.55 nH, under the plan's 6 nH. With Ls, the DC blocks and the gate-source MIM it keeps the
-* input resonance below the band (design review, finding 5).
-XLgp lgp gp coil l_coil=5.55n
-XLgn lgn gn coil l_coil=5.55n
+* 6 nH, the plan's ceiling. With Ls, the DC blocks and the gate-source MIM it keeps the
+* input resonance below the band, so the calibrated gain peak sits at or below f_cal
+* (design review, finding 5).
+XLgp lgp gp coil l_coil=6.0n
+XLgn lgn gn coil l_coil=6.0n
 
 * source coils
 * 0.8 nH raises the real part of the input from 28 ohm a side toward 50 ohm. At 0.55 nH S11 was
@@ -26,13 +29,13 @@ XLdp outp vdd coil l_coil=4.5n
 XLdn outn vdd coil l_coil=4.5n
 
 * tank trim
-* 12 fF a side centres the calibrated codes on the drawn core. The tank's Q of about 4.5
-* leaves the gain at f_cal within 0.1 dB over three codes around its peak, so the search,
-* coming from code 0, stops two to three codes before the peak. With 50 fF the gain peaked
-* near code 2 at slow_hot and the search kept code 0 (calibrate outside CI, all three blocks
-* extracted). 38 fF less moves every corner up by about 48 MHz, between two and three codes.
-XCtp outp vss cap_cmim w=2.78u l=2.78u
-XCtn outn vss cap_cmim w=2.78u l=2.78u
+* 75 fF a side centres the calibrated codes on the merged extraction of the drawn core, where
+* the tank carries about 45 fF a side less than on Magic's per-finger netlist. The tank's Q
+* of about 4.5 leaves the gain at f_cal within 0.1 dB over three codes around its peak, so
+* the search can stop a code or two before the peak, and the trim leaves two codes of margin
+* at both ends of the bank.
+XCtp outp vss cap_cmim w=7.02u l=7.02u ; 75 fF
+XCtn outn vss cap_cmim w=7.02u l=7.02u ; 75 fF
 
 * blocks
 xpair gp gn sp sn drainp drainn vg vdd vss lna_pair

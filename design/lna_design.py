@@ -118,7 +118,7 @@ class Targets:
     intrinsic_resistance: float = 35.0
     gate_source_total: float = 0.54e-12
     input_resonance: float = 2.385e9
-    c_in: float = 5.4e-12
+    c_in: float = 10e-12
     load_inductance: float = 4.5e-9
 
 

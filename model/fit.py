@@ -209,7 +209,7 @@ def fit_input(frequency, runs, gm, coil_q, f_cal, r_source, r_bias):
         joined = np.concatenate(parts)
         return np.concatenate([joined.real, joined.imag])
 
-    start = np.array([5.4, 5.55, 0.8, 1.0, 0.9, 5.0])
+    start = np.array([10.0, 6.0, 0.8, 1.0, 0.9, 5.0])
     found = optimize.least_squares(residuals, start, bounds=(start / 10, start * 10), x_scale=start, xtol=1e-12,
                                    ftol=1e-12)
     if not found.success:
