@@ -391,3 +391,78 @@ and the cascode share keeps its phase (1.013 to 1.016 at about -18 degrees). Ls 
 at 0.73 nH, and the model's noise figure lies within 0.08 dB of the transistors at typ,
 slow_cold and fast_cold, and 0.15 dB above them at slow_hot (make model-records on commit
 6510e4c, against the transistors of the clean-clone CI run of commit 93f07b9).
+
+Narrowed bank switches gave the gain a second peak
+--------------------------------------------------
+
+In the clean-clone CI run of commit ddb248e the detector level at the end of codes 4 to 9
+read 315.1, 310.2, 307.0, 297.0, 311.7 and 297.0 mV at slow_hot, and 380.7, 376.9, 374.3,
+362.8, 379.7 and 361.7 mV at slow_cold. It fell at every code with bit 0 on and rose again
+at the carry, so code 8 stood within 1 to 3.5 mV of code 4, about the search's threshold.
+Bits 0 to 2 carried switches of 0.55, 1.83 and 5.1 um, narrower than their shares of bit 3's
+21.8 um, to trim the range. Their on-state Q fell to 3.8, 5.6 and 8.3 at slow_hot against
+18.9 for bit 3 (bank_tank at slow_hot on the merged extraction of commit 4772528, outside
+CI), and each low-Q bit that was on lowered the tank's Q. The ``gain_profile`` bench, run on
+that bank, finds the gain at f_cal at 22.861, 22.781 and 23.530 dB at codes 6 to 8 at
+slow_hot, one reversal there and one at slow_cold (outside CI, the bank, trim and input of
+commit 4772528 with the bench of commit 784e07b).
+
+Each bit's switch is now 2^k fingers of 2.85 um, drawn as two equal halves side by side so
+that ap and an get the same diffusion. Every on bit then has a Q of 18.2 to 18.9 at slow_hot.
+A first cut with 2.75 um fingers gave bit 3 40.65 ohm at slow_hot against the 40 ohm of
+``bank_switch_ron3``, more than the 39.5 ohm of the five 4.36 um fingers it replaced, because
+narrower fingers carry more resistance per um. With 2.85 um fingers it gives 39.12 ohm.
+
+The range now comes from the capacitors. Each bit's switch adds a fixed part to its off
+capacitance (bias devices, comb and bottom-plate route, about 2 fF a node), which weighs most
+on the small bits, so bit 0 keeps 0.164 of its capacitor when off at typ where bit 3 keeps
+0.104. With equal units of 19.9 fF and 2.75 um fingers, the steps into odd codes were 17.9 to
+26.2 MHz at fast_cold and the carries into codes 4 and 8 were 29.1 and 29.0 MHz. Bits 0, 1
+and 2 therefore take units of 21.5, 21.0 and 20.3 fF against 20.1 fF for bit 3, so that each
+bit switches 2^k times bit 0's capacitance, and the fixed pair went from 95.8 to 88.3 fF. The
+steps then fall smoothly from the top of the range to the bottom at every corner, as the
+table shows (bank_tank on the merged extraction of commit cb85fb8, outside CI).
+
+=========== ========== =========== ============= ============= ============
+Corner      Code 0     Code 15     Largest step  Off ratio     Least Q
+=========== ========== =========== ============= ============= ============
+typ         2.6120 GHz 2.2683 GHz  27.94 MHz     0.164         27.8
+slow_hot    2.4931 GHz 2.1634 GHz  26.87 MHz     0.157         18.2
+slow_cold   2.4935 GHz 2.1639 GHz  26.89 MHz     0.157         21.6
+fast_cold   2.7495 GHz 2.3903 GHz  29.10 MHz     0.173         38.5
+=========== ========== =========== ============= ============= ============
+
+The off ratio is bit 0's at every corner, and the row stays unmet. The Q row's 30 stays unmet
+at every corner but fast_cold.
+
+Merged extraction moved the calibrated peak up
+----------------------------------------------
+
+Magic's per-finger netlist gives each finger the whole gate fringe that the kit's model
+divides by the finger count, so the merged netlist has about 45 fF less on each tank side and
+about 80 fF less at M1's gate. The lighter tank moved every code up, and the lighter gate
+raised the input resonance, which tilts the gain up. With the new bank and a trim of 75 fF a
+side, the gain at f_cal peaked at code 8 at typ with its gain peak 29 MHz above f_cal, and
+one code earlier the gain peak sat 49 MHz above f_cal (receive-mode scan of every code at
+typ, outside CI). Lg went from 5.55 to 6 nH, the ceiling of the plan, which moved the peak at
+code 8 to 10 MHz above f_cal, and the DC blocks went from 5.4 to 10 pF, which moved it to
+4 MHz below. A source coil of 1.0 nH in place of 0.8 nH was tried as well. It cost 1 dB of
+gain and left the peak at code 8 on f_cal, so it was not kept. A longer Lg would break the
+plan's input budget, and a larger gate-source MIM would change the drawn pair, so the offset
+of about 30 MHz below f_cal that the plan asks at typ is not reached. The calibration keeps
+the codes below at the four corners (calibrate on commit 784e07b, outside CI).
+
+=========== ====== ============ ========== ========= ========== ============
+Corner      Code   Peak offset  Gain 2.40  Gain 2.48  NF, worst  S11, worst
+=========== ====== ============ ========== ========= ========== ============
+typ         8      -4 MHz       23.70 dB   23.60 dB  3.47 dB    -12.61 dB
+slow_hot    4      -18 MHz      22.52 dB   22.24 dB  4.26 dB    -10.29 dB
+slow_cold   4      -3 MHz       23.35 dB   23.26 dB  3.05 dB    -10.84 dB
+fast_cold   12     +30 MHz      24.43 dB   24.90 dB  2.69 dB    -15.81 dB
+=========== ====== ============ ========== ========= ========== ============
+
+The longer Lg and the lower gate resonance raised the noise figure at typ from 3.36 to 3.47 dB,
+against the stretch row's 3.5 dB, and S11 at typ went from -13.26 to -12.61 dB (calibrate at
+typ outside CI, on the bank, trim and input of commit 4772528 and on commit 784e07b, run side
+by side). The two runs took 318 and 316 CPU-seconds, so the new bank and input do not change
+the cost of a calibration.
