@@ -5,8 +5,10 @@ The design review of the plan lists seven findings, each with the case that fail
 fix went into the plan before the first circuit, and no limit of the specification was
 eased. A second review of the plan added two cases (R2-1 and R2-2), which were taken up
 with the first whole-circuit build. A review of the first landing added cases 8 to 10, and
-a review of the plan for the drawn core and the model added cases 11 to 15. The last column
-names the rows and runs that cover each finding in this build.
+a review of the plan for the drawn core and the model added cases 11 to 15. A review of the
+drawn-core and model landings added cases 16 to 19 and 24, and a review of the plan for the
+low-gain step and the verification cost added cases 20 to 23. The last column names the rows
+and runs that cover each finding in this build.
 
 .. list-table::
    :header-rows: 1
@@ -183,4 +185,82 @@ names the rows and runs that cover each finding in this build.
      - The drawn bank switch's own row is the on-resistance of bit 3.
      - Row ``bank_switch_ron3`` in ``signoff/core.toml``, with the pair's
        transconductance row ``pair_gm`` and the tail current row ``tail_mirror_current``.
-
+   * - 16
+     - CI could not land on a 2-core machine. Its bench runs took about 363 CPU-minutes,
+       304 of them in 24 calibration transients of 715 to 820 CPU-seconds on Magic's
+       per-finger netlist, one transistor a finger.
+     - Risks every landing on a smaller machine
+     - The benches simulate the project's own extraction (``make extract``): Magic's
+       netlists with each device's parallel fingers merged into the kit's multi-finger
+       form, every capacitor kept, through signoff's ``extracted`` key. The search spends
+       four clocks a code instead of five, and the comparator's parallel bias units are
+       multi-finger devices, because the comparator took 40% of each time step (design
+       notes, "Calibration transient over its budget on the merged core"). The long block
+       benches were shortened.
+     - The calibrate bench's ``transient_cpu_seconds`` at every corner and the CPU-minutes
+       of the whole CI run, both in the README.
+   * - 17
+     - Bits 0 to 2 carried switches narrowed to trim the range, with an on-state Q of 4 to
+       10 at slow_hot, so the gain at f_cal dipped whenever bit 0 was on and rose again at
+       each carry. Code 8 stood within 1 to 3.5 mV of code 4 at the slow corners.
+     - Risks peak_error_mismatch at the slow corners
+     - Bit k's switch is 2^k fingers of 2.85 um, so every on bit has the same Q (18.2 to
+       18.9 at slow_hot), and the range comes from the unit and fixed capacitors.
+     - Row ``gain_profile``, no reversal of the gain at f_cal against code, at every
+       corner. On the old bank the same bench finds one reversal at slow_hot and one at
+       slow_cold. The six crossings give none (records).
+   * - 18
+     - The tail sat 21.1 mV below its Vdsat at ss with bcs resistors, 1.08 V and 85 C,
+       because its drain level was 100 uA times an rppd.
+     - Bias and common-mode rejection at that crossing
+     - The replica source is held by a triode replica of the tail's own finger, and a dense
+       input replica sets the offset above it, which grows with temperature as the tail's
+       Vdsat does (design notes, "Tail drain level from a replica of the tail").
+     - Row ``tail_saturated`` at every corner, and the headroom bench at the six
+       crossings, where the tail keeps 41.4 mV at ss_bcs_low (records).
+   * - 19
+     - The model's search decides at the comparator's own e0 of about 3 mV, while the real
+       search decides at about 1.9 mV after the code-0 hold, so the model's 1,000-draw
+       record is optimistic about the threshold window.
+     - The model's mismatch record
+     - Open. The model takes the threshold from the detector and comparator chain together
+       with the low-gain step's model terms.
+     - The pending row ``model_threshold``.
+   * - 20
+     - Cascode current steering cannot serve strong signals, because the pair compresses at
+       about the same input as the outputs leave the cascode's headroom.
+     - Low-gain compression row fails
+     - The plan's low-gain step is a switched L-pad at the pins, which dissipates what it
+       cuts and keeps the match.
+     - Not built yet. The pending row ``low_gain_step`` holds it.
+   * - 21
+     - The CI budget could not be met even at the schematic's cost, because about 168
+       transistors lie outside the drawn blocks.
+     - Risks the CI limit on 2 cores
+     - Budgets set from measured parts, 300 CPU-seconds a merged calibration and 60
+       CPU-minutes for the rest. The slices of the calibration deck in the design notes
+       show where a step's cost goes.
+     - The CPU figures of the CI run in the README.
+   * - 22
+     - A steering step would add the steering devices' channel noise to the tank in low
+       gain.
+     - Low-gain noise row
+     - Steering is not used. A later steering step must count the term.
+     - Not built yet, with the low-gain step.
+   * - 23
+     - The merged netlist carries about 45 fF less on each tank side and about 80 fF less
+       at M1's gate than Magic's per-finger one, which moves the bank's codes and the
+       input's tilt.
+     - The tank's code range and the input tilt move
+     - The tank trim went from 12 to 75 fF a side, Lg from 5.55 to 6 nH and the DC blocks
+       from 5.4 to 10 pF (design notes, "Merged extraction moved the calibrated peak up").
+     - Rows ``calibrated_code``, ``s11_band`` and ``peak_error`` on the merged netlist, and
+       the calibration on Magic's per-finger netlist at the four corners (``make
+       per-finger``, records).
+   * - 24
+     - The calibrate bench refused a valid transient, because ngspice had written
+       repeated time points at clock edges and the tone measurement refused the axis.
+     - A valid run reported as a failure
+     - Measurement code keeps one row for each time and still refuses a time axis that
+       runs backwards or is too short.
+     - Known-answer tests of both in the unit tests.
