@@ -83,14 +83,13 @@ def main():
     table = measure.read_table(folder / "startup.txt", BIAS_NODES + ["v(done_a)"], min_rows=1000)
 
     # drop repeated time points
-    # While the devices turn on during the ramp, ngspice writes some time points more than once,
-    # and the tone measurement needs a rising time axis. The last value at each time is kept.
-    all_times = measure.column(table, "time")
-    rising = np.append(np.diff(all_times) > 0, True)
-    time_axis = all_times[rising]
+    names = BIAS_NODES + ["i(vsup)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"]
+    time_axis, *columns = measure.unique_times(measure.column(table, "time"),
+                                               *(measure.column(table, name) for name in names))
+    series = dict(zip(names, columns))
 
     def column(name):
-        return measure.column(table, name)[rising]
+        return series[name]
 
     # bias settling within 1 mV, and the supply current within 1%, before the release
     settles = {}

@@ -49,9 +49,10 @@ def search_levels(folder, vdd=1.2, f_cal=2.44e9):
     """det at the end of clock 4 and held at the end of clock 5, for every code of the search."""
     names = ["v(xdut.det)", "v(xdut.held)", "v(done_a)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
     table = measure.read_table(folder / "transient.txt", names, 1000)
-    time_axis = measure.column(table, "time")
-    code = sum((measure.column(table, f"v(code{bit})") > vdd / 2).astype(int) << bit for bit in range(4))
-    done = measure.column(table, "v(done_a)") > vdd / 2
+    time_axis, *columns = measure.unique_times(measure.column(table, "time"), *(measure.column(table, name) for name in names))
+    series = dict(zip(names, columns))
+    code = sum((series[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
+    done = series["v(done_a)"] > vdd / 2
     if not done.any():
         raise measure.MeasurementError(f"{folder}: the search never raised done")
     searching = time_axis < time_axis[np.argmax(done)]
@@ -72,8 +73,8 @@ def search_levels(folder, vdd=1.2, f_cal=2.44e9):
         det_at = start + (CODE_CLOCKS - 1) * CLOCK
         held_at = start + CODE_CLOCKS * CLOCK
         grid = np.linspace(det_at - window, det_at, 64)
-        det = float(np.mean(np.interp(grid, time_axis, measure.column(table, "v(xdut.det)"))))
-        held = float(np.interp(held_at - 0.5e-9, time_axis, measure.column(table, "v(xdut.held)")))
+        det = float(np.mean(np.interp(grid, time_axis, series["v(xdut.det)"])))
+        held = float(np.interp(held_at - 0.5e-9, time_axis, series["v(xdut.held)"]))
         levels.append((value, det, held))
     return levels
 

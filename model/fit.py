@@ -458,6 +458,7 @@ def comparator_threshold(time_axis, difference, beat, strobe, vdd):
     and the strobe after the last low one. Returns the threshold and the width of the band.
     """
     half = vdd / 2
+    time_axis, difference, beat, strobe = measure.unique_times(time_axis, difference, beat, strobe)
     edges = np.nonzero((strobe[:-1] < half) & (strobe[1:] >= half))[0]
     before, decisions = [], []
     for index in edges:

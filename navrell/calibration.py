@@ -146,6 +146,7 @@ def chosen_code(table, vdd):
 
 def window_mean(time_axis, values, start, stop, points=256):
     """Mean of a waveform over a time window, on a uniform grid."""
+    time_axis, values = measure.unique_times(time_axis, values)
     grid = np.linspace(start, stop, points)
     return float(np.mean(np.interp(grid, time_axis, values)))
 

@@ -125,12 +125,32 @@ def peak_frequency(frequency, magnitude):
     return float(frequency[index])
 
 
+def unique_times(time, *signals, min_points=2):
+    """The rows of a transient with one row for each time point, the last written where a time repeats.
+
+    ngspice takes steps at clock edges shorter than the time resolution that wrdata writes, so
+    a time can repeat over tens of rows. A time axis that runs backwards is still an error.
+    Returns the time axis followed by each signal.
+    """
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal) for signal in signals]
+    if time.ndim != 1 or any(signal.shape != time.shape for signal in signals):
+        raise MeasurementError("the signals and the time axis differ in length")
+    if not np.all(np.isfinite(time)):
+        raise MeasurementError("the time axis holds nan or inf")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        index = int(np.argmax(steps < 0))
+        raise MeasurementError(f"the time axis runs backwards after {time[index]:.10e} s")
+    keep = np.append(steps > 0, True)
+    if keep.sum() < min_points:
+        raise MeasurementError(f"the time axis has {keep.sum()} distinct points, at least {min_points} expected")
+    return (time[keep], *(signal[keep] for signal in signals))
+
+
 def tone_component(time, signal, frequency, cycles):
     """Complex amplitude at one frequency over the last whole cycles of a transient."""
-    time = np.asarray(time)
-    signal = np.asarray(signal)
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasurementError("the time axis is too short or not rising")
+    time, signal = unique_times(time, signal)
     end = time[-1]
     start = end - cycles / frequency
     if start < time[0]:

@@ -146,3 +146,45 @@ def test_port_admittance_needs_independent_excitations():
         measure.port_admittance(voltages, voltages)
     with pytest.raises(measure.MeasurementError):
         measure.port_admittance(np.ones((2, 3, 3)), np.ones((2, 3, 3)))
+
+
+def test_repeated_times_keep_the_last_row():
+    print("checking that a repeated time keeps the row written last")
+    time_axis, values = measure.unique_times([0.0, 1.0, 1.0, 1.0, 2.0], [5.0, 6.0, 7.0, 8.0, 9.0])
+    assert list(time_axis) == [0.0, 1.0, 2.0]
+    assert list(values) == [5.0, 8.0, 9.0]
+
+
+def test_tone_with_repeated_times_has_its_amplitude():
+    print("reading a 0.1 V tone whose time repeats at twelve places, over 10 to 65 rows each")
+    table = measure.read_table(CASES / "tone_repeated_times.txt", ["v(outp)", "v(inp)"], min_rows=100)
+    time_axis = measure.column(table, "time")
+    assert len(time_axis) - len(np.unique(time_axis)) == 438
+    output = measure.tone_component(time_axis, measure.column(table, "v(outp)"), 2.44e9, 20)
+    # Keeping the first row of each time reads 2.4% low, and interpolating across them 0.8% low
+    assert abs(output) == pytest.approx(0.1, rel=3e-3)
+    assert np.angle(output) == pytest.approx(0.3 - math.pi / 2, abs=0.01)
+    gain = measure.tone_gain_db(time_axis, measure.column(table, "v(outp)"), measure.column(table, "v(inp)"), 2.44e9)
+    assert gain == pytest.approx(20.0, abs=0.02)
+
+
+def test_time_running_backwards_fails():
+    print("checking that a time axis that steps back once is refused")
+    table = measure.read_table(CASES / "tone_time_backwards.txt", ["v(outp)"], min_rows=100)
+    with pytest.raises(measure.MeasurementError, match="backwards"):
+        measure.tone_component(measure.column(table, "time"), measure.column(table, "v(outp)"), 2.44e9, 20)
+    with pytest.raises(measure.MeasurementError, match="backwards"):
+        measure.unique_times([0.0, 2.0, 1.0, 3.0], [0.0, 0.0, 0.0, 0.0])
+
+
+def test_too_short_time_axis_fails():
+    print("checking that a time axis of one repeated point or too few cycles is refused")
+    with pytest.raises(measure.MeasurementError, match="distinct"):
+        measure.tone_component([1e-9, 1e-9, 1e-9], [0.1, 0.2, 0.3], 2.44e9, 1)
+    time_axis = np.linspace(0, 5 / 2.44e9, 200)
+    with pytest.raises(measure.MeasurementError, match="shorter"):
+        measure.tone_component(time_axis, np.sin(2 * math.pi * 2.44e9 * time_axis), 2.44e9, 20)
+    with pytest.raises(measure.MeasurementError):
+        measure.unique_times([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.unique_times([0.0, float("nan"), 2.0])
