@@ -3,7 +3,7 @@
 .param vdd=1.2 f_clk=50e6
 .param level=0.25 e0=3m
 .param sweep_start=0 sweep_step=0.2m sweep_count=30
-.param period={5/f_clk} t_enable=100n t_first=400n
+.param period={5/f_clk} t_enable=50n t_first=200n
 .param t_stop={t_first + (sweep_count + 1)*period}
 
 .include ../circuits/strongarm.sp
@@ -54,72 +54,83 @@ Vp_e0 p_e0 0 {e0}
 .control
 set numdgt=12
 
-* Run a coarse sweep over 0 to 6 mV, then a fine one around its result, at each level
+* Sweep each level three times, each pass finer and over the bracket of the pass before
 foreach value 0.25 0.6
-  set coarse = 0
-  foreach pass 0 1
+  let low = 0
+  let high = 0
+  let failed = 0
+  foreach pass 0 1 2
     alterparam level = $value
     if $pass = 0
-      alterparam sweep_start = 0
-      alterparam sweep_step = 0.2m
+      let start = 0
+      let step = 1m
+      let count = 6
     else
-      let start = $coarse - 0.3m
-      alterparam sweep_start = $&start
-      alterparam sweep_step = 0.02m
+      if $pass = 1
+        let step = 0.1m
+      else
+        let step = 0.02m
+      end
+      let start = low - 1.5*step
+      let count = ceil((high - low)/step) + 3
     end
+    alterparam sweep_start = $&start
+    alterparam sweep_step = $&step
+    alterparam sweep_count = $&count
     reset
-    echo "level $value V, pass $pass"
+    echo "level $value V, pass $pass, $&count steps of $&step V from $&start V"
     op
     let t_stop = v(p_stop)
-    tran 0.1n $&t_stop 0 1n
+    tran 0.1n $&t_stop 0 5n
     linearize v(det) v(held) v(beat) v(p_period) v(p_first) v(p_count) v(p_vdd) v(p_e0)
     let period = v(p_period)[0]
     let t_first = v(p_first)[0]
-    let count = v(p_count)[0]
     let half = v(p_vdd)[0]/2
     let e0 = v(p_e0)[0]
-    let step = time[1] - time[0]
+    let grid = time[1] - time[0]
+
+    * Find the first strobe that turns beat high; the first must leave it low
     let k = 0
     let found = 0
-    let last = -1
     let before = 0
-    let threshold = $coarse
     while k <= count
       let edge = t_first + k*period
-      let at_sample = floor((edge + 20n)/step + 0.5)
-      let at_input = floor((edge - 0.2n)/step + 0.5)
+      let at_sample = floor((edge + 20n)/grid + 0.5)
+      let at_input = floor((edge - 0.2n)/grid + 0.5)
       let now = v(det)[at_input] - v(held)[at_input]
-      let high = 0
-      if v(beat)[at_sample] > half
-        let high = 1
-      end
-      if last >= 0
-        if high <> last
-          if found = 0
-            let threshold = (before + now)/2
-            let found = 1
+      if found = 0
+        if v(beat)[at_sample] > half
+          if k = 0
+            echo "beat high at the first strobe of pass $pass"
+            let failed = failed + 1
+          else
+            let low = before
+            let high = now
           end
+          let found = 1
         end
       end
-      let last = high
       let before = now
       let k = k + 1
     end
     if found = 0
-      echo "no flip in pass $pass"
+      echo "no strobe turned beat high in pass $pass"
+      let failed = failed + 1
     end
-    set coarse = "$&threshold"
   end
 
-* The fine sweep sets the figures
-  if $value < 0.5
-    let offset_mv = (threshold - e0)*1000
-    let threshold_low_mv = threshold*1000
-    print offset_mv threshold_low_mv
-  else
-    let offset_high_mv = (threshold - e0)*1000
-    let threshold_high_mv = threshold*1000
-    print offset_high_mv threshold_high_mv
+  * Report the fine pass unless a pass missed the threshold
+  let threshold = (low + high)/2
+  if failed = 0
+    if $value < 0.5
+      let offset_mv = (threshold - e0)*1000
+      let threshold_low_mv = threshold*1000
+      print offset_mv threshold_low_mv
+    else
+      let offset_high_mv = (threshold - e0)*1000
+      let threshold_high_mv = threshold*1000
+      print offset_high_mv threshold_high_mv
+    end
   end
 end
 .endc
