@@ -28,6 +28,9 @@
 .include ../circuits/peak_detector.sp
 .include ../circuits/strongarm.sp
 
+* Solve with KLU, which gives the same figures in less time here; the deck has no noise analysis
+.option klu
+
 * Supplies and reference
 vsupply vdd 0 {vdd}
 vmeas vdd vdd_block 0
@@ -74,10 +77,6 @@ xcomparator det held strobe sense_en beat vbn vdd 0 strongarm
 .csparam fcal={f_cal}
 
 .control
-* Run the code sequence with the tone on
-save v(det) v(held) v(inp) i(vmeas)
-tran 4p 1.98u 0 16p
-
 * Set the windows: whole tone periods at the end of a clock
 let window = 2/fcal
 let tref1 = 5*tclk
@@ -89,6 +88,11 @@ let tcode2 = 19*tclk
 let tcode3 = 24*tclk
 let tdroop = 28*tclk
 let tend = 98*tclk
+
+* Run the code sequence with the tone on, up to the end of the droop window
+save v(det) v(held) v(inp) i(vmeas)
+let tstop = tend+1n
+tran 4p $&tstop 0 16p
 
 * Seed every result so that a failed measure shows
 let failed = 0

@@ -15,6 +15,9 @@
 .include ../circuits/peak_detector.sp
 .include ../circuits/strongarm.sp
 
+* Solve with KLU, which gives the same figures in less time here; the deck has no noise analysis
+.option klu
+
 * Supplies and reference
 vsupply vdd 0 {vdd}
 iref vdd vbn 100u
@@ -51,6 +54,11 @@ xdetector inp inn sense_en det_rst hold det held vbn vdd 0 peak_detector
 xcomparator det held strobe sense_en beat vbn vdd 0 strongarm
 Xbufbeat beat_out beat vdd 0 sg13g2_buf_1
 
+* Count the time that beat spends high, 1 V/us, so the run can stop some five codes after it rises
+bhigh 0 high_time i = 0.5u*(1 + tanh(40*(v(beat) - {vdd/2})))
+chigh high_time 0 1p
+rhigh high_time 0 1G
+
 .csparam tclk={t_clk}
 .csparam tcode={t_code}
 .csparam tstart={t_start}
@@ -59,10 +67,19 @@ Xbufbeat beat_out beat vdd 0 sg13g2_buf_1
 .csparam stepdb={step_db}
 
 .control
-save v(det) v(held) v(beat) v(inp) v(inn) i(vsupply)
+save v(det) v(held) v(beat) v(inp) v(inn) i(vsupply) v(high_time)
 let t_end = tstart+(nsteps+1)*tcode
+stop when v(high_time) > 0.6
 tran 4p $&t_end 0 16p
 let det_minus_held = v(det)-v(held)
+
+* Read every code whose beat was sampled before the run stopped
+let t_last = time[length(time)-1]
+let codes = floor((t_last-tstart-3.9*tclk)/tcode)
+if codes > nsteps
+  let codes = nsteps
+end
+echo "codes simulated: $&codes"
 
 * The level of code 0: det before its strobe and at the end of clock 5, and held after it
 let window = 2/fcal
@@ -95,7 +112,7 @@ let first_high = -1
 let input_at_beat = -1
 let reversals = 0
 let k = 1
-while k <= nsteps
+while k <= codes
   let t_strobe = tstart+k*tcode+3*tclk
   let t1 = t_strobe-window
   let det_k = -1
