@@ -391,3 +391,19 @@ and the cascode share keeps its phase (1.013 to 1.016 at about -18 degrees). Ls 
 at 0.73 nH, and the model's noise figure lies within 0.08 dB of the transistors at typ,
 slow_cold and fast_cold, and 0.15 dB above them at slow_hot (make model-records on commit
 6510e4c, against the transistors of the clean-clone CI run of commit 93f07b9).
+
+Repeated time points refused by the transient reader
+----------------------------------------------------
+
+A calibration at another tone level, run outside the project, raised ``done`` and kept code
+8, but the calibrate bench then failed with "the time axis is too short or not rising". At
+the clock edges from 130 to 230 ns ngspice had taken steps shorter than the ten digits of
+time that ``wrdata`` writes, so 60 rows of ``transient.txt`` repeated their time. The tone
+measurement refused that axis, and the windowed means of det and held would have
+interpolated across it without an error. ``measure.unique_times`` now keeps the row written
+last at each time and still refuses a time axis that runs backwards or holds fewer than two
+times. The tone measurement, the calibrate bench's windows of det and held, the model
+fit's comparator read, the start-up bench and the datasheet curves read their transients
+through it. In the known-answer test a 0.1 V tone whose time repeats at twelve places, over
+10 to 65 rows each, reads within 0.3%, where keeping the first row of each time reads 2.4%
+low and interpolating across the repeats reads 0.8% low.
