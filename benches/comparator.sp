@@ -91,7 +91,7 @@ Vp_e0 p_e0 0 {e0}
 set numdgt=12
 op
 let t_stop = v(p_stop)
-tran 0.1n $&t_stop 0 1n
+tran 0.1n $&t_stop 0 5n
 
 * Resample on a uniform grid so that every time maps to an index
 linearize v(det) v(held) v(beat) v(strobe) i(Vdut) v(p_period) v(p_first) v(p_high) v(p_resolve) v(p_off) v(p_count) v(p_vdd) v(p_e0)
