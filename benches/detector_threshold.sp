@@ -165,10 +165,10 @@ let resolution = first_high-last_low
 if failed = 0
   echo "chain_threshold_mv = $&threshold"
   echo "chain_resolution_mv = $&resolution"
+  echo "chain_reversals = $&reversals"
 end
 let pedestal = 1000*(held_level-det_hold)
 let tone_v = tone_pp/2
-echo "chain_reversals = $&reversals"
 echo "chain_held_level_v = $&held_level"
 echo "chain_pedestal_mv = $&pedestal"
 echo "chain_input_at_beat_mv = $&input_at_beat"
