@@ -407,3 +407,43 @@ fit's comparator read, the start-up bench and the datasheet curves read their tr
 through it. In the known-answer test a 0.1 V tone whose time repeats at twelve places, over
 10 to 65 rows each, reads within 0.3%, where keeping the first row of each time reads 2.4%
 low and interpolating across the repeats reads 0.8% low.
+
+Block benches over their share of the CI budget
+-----------------------------------------------
+
+Outside the calibration transients, the bench runs of the clean-clone CI run of commit
+ddb248e took about 60 CPU-minutes, the plan's whole budget for everything but the
+calibrations. Three block benches held most of it. Every figure below was compared
+before and after, and the CPU-seconds come from ``signoff sim`` of one bench at one corner
+under ``/usr/bin/time``, with at most two simulations on a shared 8-core machine (commit
+4772528 before, the commits named after).
+
+The offset bench swept each level twice, 0 to 6 mV in 0.2 mV steps and then 0.6 mV in
+20 uV steps, 62 strobes a level. It now sweeps three times, in steps of 1 mV, 0.1 mV and
+20 uV, each over the bracket that the pass before found with 1.5 steps to spare on each
+side, so about 30 strobes a level. The first strobe comes 150 ns after ``sense_en`` in
+place of 300 ns, and the step may grow to 5 ns between strobes. A pass that finds no
+rising decision, or finds beat high at its first strobe, leaves the figure out, and the
+row fails. The 30 samples at typ took 657 CPU-seconds against 1,393 (commit fff5318). The
+offset sigma is 0.630 mV against 0.629 at 0.25 V and 0.646 mV against 0.646 at 0.6 V, and
+no sample moved by more than 20 uV, one step of the fine pass.
+
+The threshold bench of the detector and comparator stepped det through 24 codes, although
+beat rises at the sixth at typ. A counter on beat now stops the run once beat has been high
+for about six codes, and the bench reads every code up to the stop. The run at typ took
+179 CPU-seconds against 418, with the same threshold (1.9277 mV) and no reversals (commit
+eb516bc).
+
+The detector slope bench could not be halved. Its rows need 1.96 us of tone, since the
+droop row holds held for 1.4 us after a code sequence of 0.56 us, and each 16 ps step took
+3.45 Newton iterations on 692 equations, 92% of the time in the device models. Four
+attempts were made at typ:
+
+* A step ceiling of 32 ps took 261 CPU-seconds against 298, and det at the top level fell
+  by 27 mV while the hold settling error rose from 0.17 to 0.72 mV, so the ceiling stays.
+* ``reltol=1e-3`` stopped with a time step too small at 160 ns, with gear as with trap.
+* KLU gave every figure unchanged in 265 CPU-seconds, and is kept in both detector benches.
+* Ending the run at the end of the droop window saved 1%.
+
+The bench took 251 CPU-seconds at typ and 256 at slow_cold (commit eb516bc), against 298 and
+264 before, with every figure unchanged at both corners.
