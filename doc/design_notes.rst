@@ -447,3 +447,10 @@ attempts were made at typ:
 
 The bench took 251 CPU-seconds at typ and 256 at slow_cold (commit eb516bc), against 298 and
 264 before, with every figure unchanged at both corners.
+
+The comparator bench now lets the step grow to 5 ns between strobes, where nothing
+switches. A run of its deck at typ outside signoff took 41.7 CPU-seconds against 50.8 in
+``signoff sim`` before (commit 6bac768), with the thresholds within 1e-7 mV, the resolve
+times within 2 ps and the off current at 0.0995 uA against 0.1009. The same change with a
+shorter lead-in moved the recovery threshold at 0.6 V from 4.596 to 4.417 mV, so the
+recovery bench keeps its settings.
