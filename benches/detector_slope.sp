@@ -28,7 +28,7 @@
 .include ../circuits/peak_detector.sp
 .include ../circuits/strongarm.sp
 
-* Solve with KLU, which gives the same figures in less time here; the deck has no noise analysis
+* Solve with KLU, which gives the same figures a little faster; the deck has no noise analysis
 .option klu
 
 * Supplies and reference
