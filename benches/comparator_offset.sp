@@ -3,7 +3,7 @@
 .param vdd=1.2 f_clk=50e6
 .param level=0.25 e0=3m
 .param sweep_start=0 sweep_step=0.2m sweep_count=30
-.param period={5/f_clk} t_enable=50n t_first=200n
+.param period={4/f_clk} t_enable=50n t_first=200n
 .param t_stop={t_first + (sweep_count + 1)*period}
 
 .include ../circuits/strongarm.sp

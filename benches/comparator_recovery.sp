@@ -3,7 +3,7 @@
 .param vdd=1.2 f_clk=50e6
 .param level=0.3 reset_level=0.25 e0=3m
 .param sweep_start=-24m sweep_step=1m sweep_count=48
-.param period={5/f_clk} t_enable=100n t_first=400n
+.param period={4/f_clk} t_enable=100n t_first=400n
 .param t_stop={t_first + (sweep_count + 1)*period}
 
 .include ../circuits/strongarm.sp
@@ -17,17 +17,18 @@ Iref vdd_aux vbn 100u
 XMref vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 * Clocks of each code
-* det_rst is high in clock 2 and the strobe in clock 4, 20 ns after det_rst falls.
-Vreset reset 0 PULSE(0 1 {t_first + 1/f_clk} 200p 200p {1/f_clk - 200p} {period})
-Vstrobe strobe_src 0 PULSE(0 {vdd} {t_first + 3/f_clk} 200p 200p {1/f_clk - 200p} {period})
+* det_rst is high in the second half of clock 1 and the strobe in clock 3, 20 ns after det_rst
+* falls.
+Vreset reset 0 PULSE(0 1 {t_first + 0.5/f_clk} 200p 200p {0.5/f_clk - 200p} {period})
+Vstrobe strobe_src 0 PULSE(0 {vdd} {t_first + 2/f_clk} 200p 200p {1/f_clk - 200p} {period})
 Venable enable_src 0 PWL(0 0 {t_enable} 0 {t_enable + 200p} {vdd})
 XBstrobe strobe strobe_src vdd_aux 0 sg13g2_buf_1
 XBenable sense_en enable_src vdd_aux 0 sg13g2_buf_1
 
 * Step det by sweep_step per code
-* The step is taken in the middle of clock 2, while det sits at the reset level, so det
-* returns straight to its new value at the start of clock 3.
-Bstair stair 0 V = {sweep_start} + {sweep_step}*max(0, floor((time - {t_first} - {1.5/f_clk})/{period}))
+* The step is taken in the middle of the reset, while det sits at the reset level, so det
+* returns straight to its new value at the start of clock 2.
+Bstair stair 0 V = {sweep_start} + {sweep_step}*max(0, floor((time - {t_first} - {0.75/f_clk})/{period}))
 Bdet det_src 0 V = v(reset)*{reset_level} + (1 - v(reset))*({level} + v(stair))
 
 * Detector nodes
@@ -105,7 +106,7 @@ foreach value 0.3 0.6
     let threshold = 0
     let restart = 0
     while k <= count
-      let edge = t_first + k*period + 3*period/5
+      let edge = t_first + k*period + period/2
       let at_sample = floor((edge + 15n)/step + 0.5)
       let at_input = floor((edge - 0.2n)/step + 0.5)
       let now = (v(det)[at_input] - v(held)[at_input])*1000

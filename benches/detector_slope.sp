@@ -15,11 +15,11 @@
 .param t_clk={1/f_clk}
 
 * Amplitude steps fall on whole tone periods, so each added sine stays in phase. They come
-* in the middle of clock 1, after held has been measured, because the comparator couples
-* det onto the floating C_hold.
-.param t_code1={ceil(14.5*t_clk*f_cal)/f_cal}
-.param t_code2={ceil(19.5*t_clk*f_cal)/f_cal}
-.param t_code3={ceil(24.5*t_clk*f_cal)/f_cal}
+* early in clock 1, after held has been measured and before det_rst, because the comparator
+* couples det onto the floating C_hold.
+.param t_code1={ceil(13.25*t_clk*f_cal)/f_cal}
+.param t_code2={ceil(17.25*t_clk*f_cal)/f_cal}
+.param t_code3={ceil(21.25*t_clk*f_cal)/f_cal}
 .param amp0={tone_high*tone_scale}
 .param amp1={tone_high*(step_ratio-1)*tone_scale}
 .param amp2={(tone_low-tone_high*step_ratio)*tone_scale}
@@ -61,11 +61,11 @@ vproben tankn inn 0
 vsense sense_drive 0 pwl(0 {vdd*sense_level} 1u {vdd*sense_level})
 Xbufsense sense_en sense_drive vdd 0 sg13g2_buf_1
 vresetinit reset_drive reset_codes pwl(0 0 {8*t_clk} 0 {8*t_clk+200p} {vdd} {9*t_clk} {vdd} {9*t_clk+200p} 0)
-vresetcodes reset_codes 0 pulse(0 {vdd} {10*t_clk} 200p 200p {t_clk-200p} {5*t_clk})
+vresetcodes reset_codes 0 pulse(0 {vdd} {9.5*t_clk} 200p 200p {0.5*t_clk-200p} {4*t_clk})
 Xbufreset det_rst reset_drive vdd 0 sg13g2_buf_1
 vhold hold_drive 0 pwl(0 0 {5*t_clk} 0 {5*t_clk+200p} {vdd} {9*t_clk} {vdd} {9*t_clk+200p} 0
-+ {13*t_clk} 0 {13*t_clk+200p} {vdd} {14*t_clk} {vdd} {14*t_clk+200p} 0
-+ {18*t_clk} 0 {18*t_clk+200p} {vdd} {19*t_clk} {vdd} {19*t_clk+200p} 0)
++ {12*t_clk} 0 {12*t_clk+200p} {vdd} {13*t_clk} {vdd} {13*t_clk+200p} 0
++ {16*t_clk} 0 {16*t_clk+200p} {vdd} {17*t_clk} {vdd} {17*t_clk+200p} 0)
 Xbufhold hold hold_drive vdd 0 sg13g2_buf_1
 
 * Device under test, loaded by the comparator with its strobe held low
@@ -83,11 +83,11 @@ let tref1 = 5*tclk
 let tref2 = 8*tclk
 let tinit = 9*tclk
 let tcode0 = 9*tclk
-let tcode1 = 14*tclk
-let tcode2 = 19*tclk
-let tcode3 = 24*tclk
-let tdroop = 28*tclk
-let tend = 98*tclk
+let tcode1 = 13*tclk
+let tcode2 = 17*tclk
+let tcode3 = 21*tclk
+let tdroop = 24*tclk
+let tend = 96*tclk
 
 * Run the code sequence with the tone on, up to the end of the droop window
 save v(det) v(held) v(inp) i(vmeas)
@@ -123,45 +123,45 @@ meas tran ref_held avg v(held) from=$&t1 to=$&tref2
 * Measure the reset levels
 let t2 = tinit-1n
 meas tran reset_held avg v(held) from=$&t2 to=$&tinit
-let t3 = tcode2+2*tclk
+let t3 = tcode2+tclk
 let t2 = t3-1n
 meas tran reset_det avg v(det) from=$&t2 to=$&t3
 
-* Measure det at the strobe of each code
-let t3 = tcode0+4*tclk
+* Measure det at the end of each code's strobe clock
+let t3 = tcode0+3*tclk
 let t2 = t3-window
 meas tran high_a avg v(det) from=$&t2 to=$&t3
-let t3 = tcode1+4*tclk
+let t3 = tcode1+3*tclk
 let t2 = t3-window
 meas tran high_b avg v(det) from=$&t2 to=$&t3
-let t3 = tcode2+4*tclk
+let t3 = tcode2+3*tclk
 let t2 = t3-window
 meas tran low_a avg v(det) from=$&t2 to=$&t3
-let t3 = tcode3+4*tclk
+let t3 = tcode3+3*tclk
 let t2 = t3-window
 meas tran low_b avg v(det) from=$&t2 to=$&t3
 
-* Measure held 2 to 4 ns after each clock 5, once hold has fallen, so the pedestal counts
-let t2 = tcode0+5*tclk+2n
+* Measure held 2 to 4 ns after each clock 4, once hold has fallen, so the pedestal counts
+let t2 = tcode0+4*tclk+2n
 let t3 = t2+2n
 meas tran held_a avg v(held) from=$&t2 to=$&t3
-let t2 = tcode1+5*tclk+2n
+let t2 = tcode1+4*tclk+2n
 let t3 = t2+2n
 meas tran held_b avg v(held) from=$&t2 to=$&t3
 
-* Measure the droop with hold low, at two strobes 1.4 us apart with det at the same level
+* Measure the droop with hold low, at two strobes 1.44 us apart with det at the same level
 let t2 = tdroop-window
 meas tran droop_start avg v(held) from=$&t2 to=$&tdroop
 let t2 = tend-window
 meas tran droop_end avg v(held) from=$&t2 to=$&tend
 
 * Measure supply current over one whole code and the tone at the pins
-let t3 = tcode2+5*tclk
+let t3 = tcode2+4*tclk
 meas tran idd_on avg i(vmeas) from=$&tcode2 to=$&t3
-let t3 = tcode1+4*tclk
+let t3 = tcode1+3*tclk
 let t2 = t3-window
 meas tran tone_high_pp pp v(inp) from=$&t2 to=$&t3
-let t3 = tcode2+4*tclk
+let t3 = tcode2+3*tclk
 let t2 = t3-window
 meas tran tone_low_pp pp v(inp) from=$&t2 to=$&t3
 

@@ -9,7 +9,7 @@
 .param tone_pole={6.283185307179586*f_cal*r_tank*(c_tank+c_pin_estimate)}
 .param tone_scale={sqrt(1+tone_pole*tone_pole)}
 .param t_clk={1/f_clk}
-.param t_code={5/f_clk}
+.param t_code={4/f_clk}
 .param t_start={5/f_clk}
 
 .include ../circuits/peak_detector.sp
@@ -24,9 +24,10 @@ iref vdd vbn 100u
 XMref vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 * Tank source: the tone of code k is step_db*k above the level of code 0. A code lasts
-* 100 ns, 244 tone periods at 2.44 GHz, so each step falls on a zero crossing of the tone.
+* 80 ns, 195.2 tone periods at 2.44 GHz, so each step waits for the first zero crossing of
+* the tone in its code, well before that code's det_rst.
 .param t_zero={ceil(t_start*f_cal)/f_cal}
-bstep step 0 V = {tone_level*tone_scale}*pow(10, {step_db}*max(0, floor((time-{t_zero})/{t_code}+1e-6))/20)
+bstep step 0 V = {tone_level*tone_scale}*pow(10, {step_db}*max(0, floor(floor((time-{t_zero})*{f_cal}+1e-6)/({t_code}*{f_cal})+1e-9))/20)
 btonep srcp 0 V = {vdd} + v(step)*sin(6.283185307179586*{f_cal}*time)
 btonen srcn 0 V = {vdd} - v(step)*sin(6.283185307179586*{f_cal}*time)
 rtankp srcp inp {r_tank}
@@ -41,12 +42,12 @@ ctankn inn 0 {c_tank}
 vsense sense_drive 0 pwl(0 0 10n 0 10.2n {vdd})
 Xbufsense sense_en sense_drive vdd 0 sg13g2_buf_1
 vresetinit reset_drive reset_codes pwl(0 0 {t_start-t_clk} 0 {t_start-t_clk+200p} {vdd} {t_start} {vdd} {t_start+200p} 0)
-vresetcodes reset_codes 0 pulse(0 {vdd} {t_start+t_clk} 200p 200p {t_clk-200p} {t_code})
+vresetcodes reset_codes 0 pulse(0 {vdd} {t_start+0.5*t_clk} 200p 200p {0.5*t_clk-200p} {t_code})
 Xbufreset det_rst reset_drive vdd 0 sg13g2_buf_1
 vhold hold_drive 0 pwl(0 0 {t_start-t_clk} 0 {t_start-t_clk+200p} {vdd} {t_start} {vdd} {t_start+200p} 0
-+ {t_start+4*t_clk} 0 {t_start+4*t_clk+200p} {vdd} {t_start+5*t_clk} {vdd} {t_start+5*t_clk+200p} 0)
++ {t_start+3*t_clk} 0 {t_start+3*t_clk+200p} {vdd} {t_start+4*t_clk} {vdd} {t_start+4*t_clk+200p} 0)
 Xbufhold hold hold_drive vdd 0 sg13g2_buf_1
-vstrobe strobe_drive 0 pulse(0 {vdd} {t_start+3*t_clk} 200p 200p {t_clk-200p} {t_code})
+vstrobe strobe_drive 0 pulse(0 {vdd} {t_start+2*t_clk} 200p 200p {t_clk-200p} {t_code})
 Xbufstrobe strobe strobe_drive vdd 0 sg13g2_buf_1
 
 * Devices under test: the detector with C_det and C_hold drives the comparator
@@ -75,24 +76,24 @@ let det_minus_held = v(det)-v(held)
 
 * Read every code whose beat was sampled before the run stopped
 let t_last = time[length(time)-1]
-let codes = floor((t_last-tstart-3.9*tclk)/tcode)
+let codes = floor((t_last-tstart-2.9*tclk)/tcode)
 if codes > nsteps
   let codes = nsteps
 end
 echo "codes simulated: $&codes"
 
-* The level of code 0: det before its strobe and at the end of clock 5, and held after it
+* The level of code 0: det before its strobe and at the end of clock 4, and held after it
 let window = 2/fcal
 let failed = 0
-let t_strobe = tstart+3*tclk
+let t_strobe = tstart+2*tclk
 let t1 = t_strobe-window
 let det_zero = -1
 meas tran det_zero avg v(det) from=$&t1 to=$&t_strobe
-let t2 = tstart+5*tclk
+let t2 = tstart+4*tclk
 let t1 = t2-window
 let det_hold = -1
 meas tran det_hold avg v(det) from=$&t1 to=$&t2
-let t1 = tstart+5*tclk+2n
+let t1 = tstart+4*tclk+2n
 let t2 = t1+2n
 let held_level = -1
 meas tran held_level avg v(held) from=$&t1 to=$&t2
@@ -113,7 +114,7 @@ let input_at_beat = -1
 let reversals = 0
 let k = 1
 while k <= codes
-  let t_strobe = tstart+k*tcode+3*tclk
+  let t_strobe = tstart+k*tcode+2*tclk
   let t1 = t_strobe-window
   let det_k = -1
   meas tran det_k avg v(det) from=$&t1 to=$&t_strobe

@@ -80,8 +80,8 @@ XRboost1 clampg1 vclamp vss rppd w=0.5u l=58u $ 30k, 2 ns with XCboost1
 XRboost2 clampg2 vclamp vss rppd w=0.5u l=58u $ as XRboost1
 XMclamp1 vdd clampg1 rect1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small, wider clamps load rect1 and cut the slope
 XMclamp2 vdd clampg2 rect2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as XMclamp1
-XMpull1 rect1 vbn vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ about 1.5 uA, lowers rect1 within a code after a stronger tone
-XMpull2 rect2 vbn vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as XMpull1
+XMpull1 rect1 vbn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ about 3 uA, lowers rect1 within the 55 ns before the strobe after a stronger tone
+XMpull2 rect2 vbn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as XMpull1
 
 * Rectify onto C_det
 XMheader supply det_rst vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ cuts the followers during reset, about 30 mV drop at the charging peaks

@@ -642,3 +642,31 @@ switches. A run of its deck at typ outside signoff took 41.7 CPU-seconds against
 times within 2 ps and the off current at 0.0995 uA against 0.1009. The same change with a
 shorter lead-in moved the recovery threshold at 0.6 V from 4.596 to 4.417 mV, so the
 recovery bench keeps its settings.
+
+Detector slope lost at slow_cold with the four-clock search
+-----------------------------------------------------------
+
+With four clocks a code, the detector bench's third code, the first at the lower tone after
+two codes at the higher one, is read 55 ns after its tone step instead of 70 ns. At
+slow_cold det had not come down from the stronger tone by then, and the slope at the lower
+level fell from 25.17 to 19.21 mV/dB against 25 (detector_slope at slow_cold, four-clock
+timing, commit 068ec7d with the bench of the next commits, outside CI). The rectifier's gate
+sits behind 200 fF, and only the pull-down XMpull1 (about 1.5 uA) brings it down after a
+stronger tone. At twice the width (about 3 uA) the bench gives the figures below, every one
+with the four-clock timing (detector_slope and detector_threshold by ``signoff sim``, outside
+CI, on the commit that doubled it).
+
+=========== ======== ============ =========== ======= ========= =======
+Corner      Slope    Hold settle  Droop       Top     Bottom    Reset
+            mV/dB    mV           mV          V       V         margin
+=========== ======== ============ =========== ======= ========= =======
+typ         32.10    0.045        0.008       0.517   0.305     60.1
+slow_hot    29.80    0.632        0.138       0.452   0.255     19.9
+slow_cold   25.15    1.287        0.011       0.477   0.268     58.9
+fast_cold   31.51    0.412        0.107       0.514   0.307     58.2
+=========== ======== ============ =========== ======= ========= =======
+
+The hold settling still misses its 0.5 mV at both slow corners, though it fell from 3.07 to
+1.29 mV at slow_cold. The search threshold from the real detector at typ went from 2.20 to
+3.03 mV, inside its 2.2 to 3.8 mV, because det now recovers from the charge it shares with
+C_hold in the code-0 hold before the next strobe.
