@@ -654,7 +654,7 @@ timing, commit 068ec7d with the bench of the next commits, outside CI). The rect
 sits behind 200 fF, and only the pull-down XMpull1 (about 1.5 uA) brings it down after a
 stronger tone. At twice the width (about 3 uA) the bench gives the figures below, every one
 with the four-clock timing (detector_slope and detector_threshold by ``signoff sim``, outside
-CI, on the commit that doubled it).
+CI, on commit 4d8a244).
 
 =========== ======== ============ =========== ======= ========= =======
 Corner      Slope    Hold settle  Droop       Top     Bottom    Reset
