@@ -44,7 +44,7 @@ Operating conditions
    * - Calibration tone
      - 2.44 GHz, -25 dBm available from the differential source
    * - Coils
-     - Lg 5.55 nH, Ls 0.8 nH and Ld 4.5 nH a side, Q of 6 at 2.44 GHz
+     - Lg 6.0 nH, Ls 0.8 nH and Ld 4.5 nH a side, Q of 6 at 2.44 GHz
 
 The corners of the results are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, worst
 resistors and capacitors), slow_cold (ss, 1.08 V, -40 C, worst) and fast_cold (ff, 1.32 V,

@@ -17,6 +17,7 @@ SOURCES = {
     "stability": "extracted core",
     "power": "extracted core",
     "headroom": "extracted core",
+    "gain_profile": "extracted core",
     "bank_tank": "extracted switches",
     "model_fit": "model",
     "model.gain_error_db": "model against extracted core",
