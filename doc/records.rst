@@ -124,15 +124,64 @@ blocks extracted. A miss is marked with an asterisk.
      - 4.5*
      - 7.1*
 
-The tail leaves saturation at ss_bcs_low, where the rppd that sets its drain level is
-lowest and its own Vdsat highest (design notes, "Tail left saturation at slow transistors
-with low resistors"). The bank rows miss as they do at the locked corners, and both are on
+The tail and bank rows of this table describe the core of commit 93f07b9. The tail then
+left saturation at ss_bcs_low, where the rppd that set its drain level was lowest and its own
+Vdsat highest. Its drain level now comes from a replica of the tail (design notes, "Tail
+drain level from a replica of the tail"), and the bank switches scale with their bits. The
+headroom and gain profile benches of the present core ran at every crossing by ``signoff sim
+records/crossings.toml headroom`` and ``gain_profile`` on commit 068ec7d. The tail stays
+saturated at every crossing and the gain at f_cal has no reversal. The bank's off ratio and
+switch Q rows were not rerun at the crossings. They miss at the locked corners and are on
 the pending list.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_bcs_low
+     - ss_bcs_high
+     - ff_wcs_low
+     - ff_wcs_high
+   * - ``tail_saturated``, tail Vds less Vdsat (mV)
+     - at least 0
+     - 61.5
+     - 100.1
+     - 41.4
+     - 100.1
+     - 61.5
+     - 114.9
+   * - M1 Vds less Vdsat (mV)
+     - none
+     - 158.5
+     - 298.3
+     - 95.3
+     - 298.4
+     - 158.2
+     - 363.2
+   * - M3 Vds less Vdsat (mV)
+     - none
+     - 265.0
+     - 489.1
+     - 374.0
+     - 491.1
+     - 261.9
+     - 385.3
+   * - ``gain_profile``, reversals
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
 The whole-circuit calibration ran once at every crossing, by ``signoff sim
-records/crossings.toml calibrate --corner CROSSING --samples 0`` on the circuits of commit
-8f2cc4e, with the three drawn blocks extracted. Every row of the calibrate bench was met at
-every crossing. The code at ss_bcs_high, 14, is the top of the project's row of 1 to 14.
+records/crossings.toml calibrate --corner CROSSING --samples 0`` on commit 4d8a244, with the
+three drawn blocks from the merged extraction and the four-clock search. Every row of the
+calibrate bench was met at every crossing, and the codes lie from 3 to 12.
 
 .. list-table::
    :header-rows: 1
@@ -147,62 +196,63 @@ every crossing. The code at ss_bcs_high, 14, is the top of the project's row of 
      - ff_wcs_high
    * - ``calibrated_code``
      - 1 to 14
-     - 12
+     - 11
      - 4
+     - 11
      - 12
-     - 14
-     - 4
+     - 3
      - 4
    * - ``gain_2400`` (dB)
      - at least 15
-     - 22.76
-     - 23.18
-     - 22.60
-     - 24.05
-     - 22.03
-     - 23.09
+     - 23.46
+     - 23.53
+     - 23.38
+     - 24.50
+     - 22.30
+     - 23.37
    * - ``gain_2480`` (dB)
      - at least 15
-     - 23.25
-     - 23.44
-     - 23.23
-     - 24.31
-     - 21.93
-     - 23.24
+     - 23.99
+     - 23.50
+     - 24.02
+     - 25.09
+     - 22.26
+     - 23.26
    * - ``nf_band`` (dB)
      - at most 5
-     - 3.93
-     - 3.13
-     - 3.98
-     - 2.81
-     - 4.37
-     - 3.15
+     - 3.69
+     - 3.05
+     - 3.70
+     - 2.65
+     - 4.22
+     - 3.09
    * - ``s11_band`` (dB)
      - at most -8
-     - -12.71
-     - -11.36
-     - -12.60
-     - -13.97
-     - -10.49
-     - -11.11
+     - -14.43
+     - -11.03
+     - -14.62
+     - -16.38
+     - -10.06
+     - -10.71
    * - ``peak_error`` (MHz)
      - at most 120
-     - 34
-     - 23
-     - 42
-     - 17
-     - 7
-     - 14
+     - 37
+     - 1
+     - 43
+     - 37
+     - 0
+     - 5
    * - ``main_corners``, tone gain (dB)
      - at least 15
-     - 23.11
-     - 23.32
-     - 23.05
-     - 24.28
-     - 21.94
-     - 23.14
+     - 23.84
+     - 23.50
+     - 23.84
+     - 24.92
+     - 22.25
+     - 23.26
 
-A calibration transient took 824 to 946 CPU-seconds, six at a time.
+A calibration transient took 228 to 250 CPU-seconds, six at a time beside six other
+simulations on 8 cores.
 
 The comparator and detector figures come from the run logs of the comparator,
 comparator_recovery, detector_slope and detector_threshold benches of ``make crossings`` on
@@ -354,6 +404,67 @@ mismatch samples of the calibration there (``records/mismatch_slow_cold.toml``).
 circuits of commit 93f07b9 every sample kept code 4, and the peak error was 18 MHz in four
 samples, 19 MHz in eleven and 20 MHz in one, against 120 MHz. A sample took 850 to 961
 CPU-seconds, eight at a time on 8 cores.
+
+Calibration on the per-finger extraction
+----------------------------------------
+
+Every bench of CI simulates the drawn blocks from the merged extraction, in which each
+device's fingers are one device of the kit's multi-finger form. ``make per-finger`` runs the
+calibration at the four locked corners on Magic's own netlist instead, one transistor a
+finger, from ``records/per_finger.toml``. Each finger there carries the whole gate fringe
+that the kit's model divides by the finger count, about 45 fF more on each tank side and
+about 80 fF more at M1's gate. The tank then sits lower, so the search keeps lower codes,
+and code 0 at both slow corners, which misses the project's row of 1 to 14 (commit 4d8a244).
+Every figure of the specification is still met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain at 2.400 GHz
+     - Gain at 2.4835 GHz
+     - Noise figure
+     - S11
+     - Peak error
+     - Tone gain
+   * - typ
+     - 4
+     - 22.29 dB
+     - 22.19 dB
+     - 3.77 dB
+     - -10.11 dB
+     - 6 MHz
+     - 22.21 dB
+   * - slow_hot
+     - 0*
+     - 20.85 dB
+     - 20.80 dB
+     - 4.62 dB
+     - -8.53 dB
+     - 1 MHz
+     - 20.77 dB
+   * - slow_cold
+     - 0*
+     - 21.77 dB
+     - 21.94 dB
+     - 3.32 dB
+     - -8.90 dB
+     - 21 MHz
+     - 21.81 dB
+   * - fast_cold
+     - 9
+     - 23.67 dB
+     - 23.64 dB
+     - 2.92 dB
+     - -12.37 dB
+     - 0 MHz
+     - 23.65 dB
+
+A calibration transient on this netlist took 538 to 547 CPU-seconds, four at a time beside
+up to eight other simulations on 8 cores, about twice the merged netlist's cost. The merged
+netlist is the form in which the kit's model takes a multi-finger device, so the sign-off
+stays on it.
 
 Supply-ramp start-up
 --------------------
