@@ -28,9 +28,6 @@
 .include ../circuits/peak_detector.sp
 .include ../circuits/strongarm.sp
 
-* Solve with KLU, which gives the same figures a little faster; the deck has no noise analysis
-.option klu
-
 * Supplies and reference
 vsupply vdd 0 {vdd}
 vmeas vdd vdd_block 0

@@ -56,7 +56,7 @@ xcomparator det held strobe sense_en beat vbn vdd 0 strongarm
 Xbufbeat beat_out beat vdd 0 sg13g2_buf_1
 
 * Count the time that beat spends high, 1 V/us, so the run can stop some five codes after it rises
-bhigh 0 high_time i = 0.5u*(1 + tanh(40*(v(beat) - {vdd/2})))
+bhigh 0 high_time i = 0.5u*(1 + tanh(40*(v(beat) - {vdd/2})))*u(time - {t_start})
 chigh high_time 0 1p
 rhigh high_time 0 1G
 
@@ -123,7 +123,8 @@ while k <= codes
   let t_beat = t_strobe+0.9*tclk
   let beat_level = -1
   meas tran beat_level find v(beat) at=$&t_beat
-  if beat_level < 0
+  * A low beat can read a few hundred nV below zero, so only the seed counts as a failure.
+  if beat_level < -0.5
     let failed = failed+1
   end
   if det_k < 0
