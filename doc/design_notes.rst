@@ -630,11 +630,15 @@ attempts were made at typ:
 * A step ceiling of 32 ps took 261 CPU-seconds against 298, and det at the top level fell
   by 27 mV while the hold settling error rose from 0.17 to 0.72 mV, so the ceiling stays.
 * ``reltol=1e-3`` stopped with a time step too small at 160 ns, with gear as with trap.
-* KLU gave every figure unchanged in 265 CPU-seconds, and is kept in both detector benches.
+* KLU gave every figure unchanged in 265 CPU-seconds and was kept at first. At the
+  crossings ff_hot_low and ff_wcs_low it stopped with a time step too small near 200 ns,
+  where ngspice's own solver runs through, so the slope bench no longer uses it. The
+  threshold bench keeps it.
 * Ending the run at the end of the droop window saved 1%.
 
-The bench took 251 CPU-seconds at typ and 256 at slow_cold (commit eb516bc), against 298 and
-264 before, with every figure unchanged at both corners.
+The bench took 251 CPU-seconds at typ and 256 at slow_cold with KLU (commit eb516bc), against
+298 and 264 before, with every figure unchanged at both corners. The four-clock search then
+shortened its run from 98 to 96 clocks.
 
 The comparator bench now lets the step grow to 5 ns between strobes, where nothing
 switches. A run of its deck at typ outside signoff took 41.7 CPU-seconds against 50.8 in
