@@ -93,9 +93,10 @@ Calibration
 -----------
 
 The search runs once, when ``rst_n`` rises. Release ``rst_n`` only after ``vdd``,
-``iref``, ``clk`` and the tone have all settled, and at least 500 ns after ``vdd`` and
+``iref``, ``clk`` and the tone have all settled, and at least 600 ns after ``vdd`` and
 ``iref`` reach their final values. In the supply-ramp run at slow_cold (1 us ramp, commit
-5508fe7, in the records) the tail current settled within 1 mV 414 ns after the ramp. With
+4d8a244, in the records) the tail settled within 1 mV 512 ns after the ramp, and the search
+released 600 ns after it kept the code of the run without the ramp. With
 no tone every code gives the same level, the search keeps code 0, and the tank sits at
 2.61 GHz or above, outside the band.
 

@@ -108,11 +108,12 @@ and runs that cover each finding in this build.
      - Wrong code in the field
      - Fixed in the user guide: the README's Calibration section states that rst_n
        must be released only after vdd, iref, clk and the tone have settled, and at
-       least 500 ns after vdd and iref reach their final values. No start input was
+       least 600 ns after vdd and iref reach their final values. No start input was
        added.
      - The README's Calibration section, from the supply-ramp start-up run in the
-       records (tail settled 414 ns after the ramp at slow_cold). No bench runs the
-       search without the tone.
+       records (tail settled 512 ns after the ramp at slow_cold, against the 500 ns that
+       the record's row asks, which is on the pending list). No bench runs the search
+       without the tone.
    * - 8
      - The bank range sat off centre. slow_hot and slow_cold calibrated to code 0, the
        top of the range, and extraction moves every corner further down.

@@ -254,11 +254,136 @@ calibrate bench was met at every crossing, and the codes lie from 3 to 12.
 A calibration transient took 228 to 250 CPU-seconds, six at a time beside six other
 simulations on 8 cores.
 
-The comparator and detector figures come from the run logs of the comparator,
-comparator_recovery, detector_slope and detector_threshold benches of ``make crossings`` on
-commit a62703a, whose comparator and detector are those of this build. That run was stopped
-before its calibrate benches ended, because its cascode pair was still the schematic. A miss
-is marked with an asterisk.
+The detector and recovery figures below come from ``signoff sim records/crossings.toml``
+of the detector_slope, detector_threshold and comparator_recovery benches at each crossing,
+with the four-clock timing and the detector of commit 4d8a244 (benches of commit 7cd2797). A
+miss is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_bcs_low
+     - ss_bcs_high
+     - ff_wcs_low
+     - ff_wcs_high
+   * - ``detector_slope`` (mV/dB)
+     - at least 25
+     - 23.0*
+     - 29.3
+     - 22.3*
+     - 30.9
+     - 27.7
+     - 30.5
+   * - ``detector_settle`` (mV)
+     - at most 0.5
+     - 0.036
+     - 0.028
+     - 0.001
+     - 0.016
+     - 0.011
+     - 0.060
+   * - ``detector_hold_settle`` (mV)
+     - at most 0.5
+     - 0.004
+     - 0.304
+     - 0.396
+     - 0.177
+     - 0.149
+     - 0.128
+   * - ``detector_droop`` (mV)
+     - at most 0.2
+     - 0.318*
+     - 0.002
+     - 0.184
+     - 0.177
+     - 0.187
+     - 0.036
+   * - ``detector_input_load`` (fF)
+     - at most 25
+     - 8.68
+     - 9.86
+     - 8.57
+     - 8.68
+     - 9.86
+     - 10.00
+   * - ``detector_load_shift`` (fF)
+     - at most 2
+     - 0.35
+     - 0.57
+     - 0.34
+     - 0.44
+     - 0.46
+     - 0.58
+   * - ``detector_reset_margin`` (mV)
+     - at least 0
+     - -1.7*
+     - 147.7
+     - -16.3*
+     - 76.8
+     - 22.0
+     - 117.5
+   * - ``detector_top`` (V)
+     - at most 0.6
+     - 0.397
+     - 0.640*
+     - 0.352
+     - 0.502
+     - 0.475
+     - 0.650*
+   * - ``detector_bottom`` (V)
+     - at least 0.25
+     - 0.229*
+     - 0.405
+     - 0.186*
+     - 0.298
+     - 0.291
+     - 0.411
+   * - ``detector_off_current`` (uA)
+     - at most 1
+     - 0.176
+     - 0.000
+     - 0.006
+     - 0.000
+     - 0.187
+     - 0.003
+   * - ``detector_threshold``, real detector into the comparator (mV)
+     - 2.2 to 3.8
+     - 3.54
+     - 3.52
+     - 1.75*
+     - 2.25
+     - 2.89
+     - 3.02
+   * - ``comparator_recovery_low`` (mV)
+     - 2 to 4
+     - 3.13
+     - 3.24
+     - 3.56
+     - 3.32
+     - 3.13
+     - 3.05
+   * - ``comparator_recovery_high`` (mV)
+     - 2 to 4
+     - 3.74
+     - 4.69*
+     - 4.31*
+     - 5.68*
+     - 3.32
+     - 3.72
+
+The detector's misses follow its load resistors, since both gain stages' gains follow the
+rppd loads and det follows the resistor corner squared (design notes, "Detector window
+followed the load resistors"). They are on the pending list. The recovery threshold with held
+at 0.6 V misses as it does at the locked corners.
+
+The comparator rows below come from the comparator bench of ``make crossings`` on commit
+a62703a and were not rerun. The comparator's parallel bias units have since become
+multi-finger devices of the same total size (design notes, "Calibration transient over its
+budget on the merged core").
 
 .. list-table::
    :header-rows: 1
@@ -367,22 +492,11 @@ is marked with an asterisk.
      - 115.4
      - 45.6
      - 141.6
-   * - ``detector_threshold``, real detector into the comparator (mV)
-     - 2.2 to 3.8
-     - 2.04*
-     - 3.48
-     - 0.42*
-     - no value*
-     - 1.96*
-     - 2.98
 
-At ss_bcs_high the detector_threshold bench saw beat at its first step of 3.45 mV, so the
-threshold lies below the sweep and the row has no value. The comparator figures are those
-of the comparator whose threshold follows an rppd ratio. Before that change the threshold
-reached 4.11 mV at ff_wcs_low and the resolve row failed at both ff_wcs crossings (design
-notes, "Comparator threshold followed the resistor and transistor corners"). The detector's
-misses follow its load resistors (design notes, "Detector window followed the load
-resistors"). The recovery threshold with held at 0.6 V is already on the pending list.
+The comparator figures are those of the comparator whose threshold follows an rppd ratio.
+Before that change the threshold reached 4.11 mV at ff_wcs_low and the resolve row failed at
+both ff_wcs crossings (design notes, "Comparator threshold followed the resistor and
+transistor corners").
 
 Receive-mode scans of the bank
 ------------------------------
@@ -471,10 +585,15 @@ Supply-ramp start-up
 
 ``make startup`` ramps vdd and iref from zero over 1 us at slow_cold, with the tone and the
 clock running, and releases rst_n 600 ns after the ramp ends. Averaged over ten tone
-periods, vbn settled within 1 mV 8 ns after the ramp, vg 324 ns after it and the tail 414 ns
-after it, and the supply current settled within 1% after 110 ns. The search then kept code
-4, the code of the calibration without the ramp, with 23.07 dB of tone gain (commit
-5508fe7).
+periods, vbn settled within 1 mV 22 ns after the ramp, vg 336 ns after it and the tail 512 ns
+after it, and the supply current settled within 1% after 183 ns. The search then kept code
+3, the code of the calibration without the ramp, with 23.23 dB of tone gain (commit
+4d8a244). The tail misses the record's 500 ns, which is on the pending list. Its level
+follows the input gates, whose bias charges through the 10 kohm feeds into the DC blocks,
+and those grew from 5.4 to 10 pF with the refit of the input on the merged extraction. On
+commit 5508fe7, with 5.4 pF blocks and the rppd that then set the tail's level, the tail had
+settled 414 ns after the ramp. The README asks you to release rst_n at least 600 ns after
+the supplies settle.
 
 Model over mismatch, band and temperature
 -----------------------------------------

@@ -180,10 +180,10 @@ Its outputs reach the IP through kit buffers (sg13g2_buf_1).
 ## Calibration
 
 The search starts once, when `rst_n` rises. You must release `rst_n` only after vdd,
-`iref`, `clk` and the 2.44 GHz tone have all settled, and at least 500 ns after vdd and
+`iref`, `clk` and the 2.44 GHz tone have all settled, and at least 600 ns after vdd and
 `iref` reach their final values, so that the bias has settled. In the supply-ramp run at
-slow_cold (1 us ramp, commit 5508fe7, `doc/records.rst`) the tail settled within 1 mV
-414 ns after the ramp, and the search, released 600 ns after it, kept the same code as
+slow_cold (1 us ramp, commit 4d8a244, `doc/records.rst`) the tail settled within 1 mV
+512 ns after the ramp, and the search, released 600 ns after it, kept the same code as
 without the ramp. With no tone every code gives the same detector level, the search
 keeps code 0, and the tank then sits at 2.61 GHz or above, far outside the band.
 
