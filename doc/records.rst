@@ -507,8 +507,11 @@ impedance peak from f_cal, and the worst S11 in the band. These scans set the ta
 after extraction (design notes, "Bank range centred on the drawn core"). With the three
 blocks extracted and the first trim of 0.14 pF a side, the gain peak lay below code 0 at the
 slow corners, near code 2 at typ and near code 7 at fast_cold, and S11 was -10.87 dB at
-worst, at code 0 at slow_hot (scans on commit 702e72d). The trim of 12 fF that CI runs was
-then chosen from two calibrations at the four corners, and CI keeps codes 4 to 12.
+worst, at code 0 at slow_hot (scans on commit 702e72d). A trim of 12 fF was then chosen from
+two calibrations at the four corners. On the merged extraction, with the bank whose switches
+scale with their bits, the trim is 75 fF a side, chosen from receive-mode scans and
+calibrations at the four corners (design notes, "Merged extraction moved the calibrated peak
+up"). The scans of this page were not rerun on that core.
 
 Mismatch at slow_cold
 ---------------------
@@ -517,7 +520,8 @@ The threshold window is tightest at slow_cold, so ``make mismatch-slow-cold`` ru
 mismatch samples of the calibration there (``records/mismatch_slow_cold.toml``). On the
 circuits of commit 93f07b9 every sample kept code 4, and the peak error was 18 MHz in four
 samples, 19 MHz in eleven and 20 MHz in one, against 120 MHz. A sample took 850 to 961
-CPU-seconds, eight at a time on 8 cores.
+CPU-seconds, eight at a time on 8 cores. This record was not rerun on the present core,
+whose bank, tail, search timing and extraction have changed since.
 
 Calibration on the per-finger extraction
 ----------------------------------------
