@@ -606,7 +606,7 @@ Model over mismatch, band and temperature
 locked corners, and typical transistors at 1.2 V at -40 C and 85 C) and runs it where a
 transistor run would take too long. The fit comes from the same block runs as the
 ``model_fit`` bench, with the three drawn blocks extracted. The figures below come from one
-run of that target on commit 6510e4c, whose model and circuits main holds unchanged.
+run of that target on commit 6510e4c. It was not rerun on the present core and search timing.
 
 The mismatch part draws the comparator offset 1,000 times with a sigma of 0.7 mV (the limit
 of the ``comparator_offset`` row) and gives each code's detector level its own error with a
