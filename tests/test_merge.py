@@ -65,3 +65,14 @@ def test_garbled_line_fails():
 def test_parameter_without_value_fails():
     with pytest.raises(MergeError):
         merge("X0 a g b vss sg13_lv_nmos w=1u l=0.13u ad\n")
+
+
+def test_two_fingers_into_one_device():
+    text, before, after = merge((CASES / "merge_two_fingers.spice").read_text())
+    assert (before, after) == (2, 1)
+    nets, parameters = devices(text)["X0"]
+    assert nets == ["d", "g", "s", "vss"]
+    assert parameters["ng"] == 2
+    assert parameters["w"] == pytest.approx(5e-6)
+    assert parameters["ad"] == pytest.approx(0.6e-12)
+    assert parameters["ps"] == pytest.approx(4.0e-6)
