@@ -86,7 +86,8 @@ foreach value 0.3 0.6
     echo "held at $value V, pass $pass"
     op
     let t_stop = v(p_stop)
-    tran 0.1n $&t_stop 0 1n
+    * A 1 ns step ceiling stopped with a time step too small at a strobe at slow_cold.
+    tran 0.1n $&t_stop 0 0.5n
     linearize v(det) v(held) v(beat) v(p_period) v(p_first) v(p_count) v(p_start) v(p_step) v(p_vdd) v(p_e0)
     let period = v(p_period)[0]
     let t_first = v(p_first)[0]
