@@ -256,8 +256,8 @@ simulations on 8 cores.
 
 The detector and recovery figures below come from ``signoff sim records/crossings.toml``
 of the detector_slope, detector_threshold and comparator_recovery benches at each crossing,
-with the four-clock timing and the detector of commit 4d8a244 (benches of commit 7cd2797). A
-miss is marked with an asterisk.
+with the four-clock timing and the detector of commit 4d8a244 (benches of commit 7cd2797, and
+comparator_recovery of commit 60dafc8). A miss is marked with an asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +370,8 @@ miss is marked with an asterisk.
      - 2 to 4
      - 3.74
      - 4.69*
-     - 4.31*
-     - 5.68*
+     - 4.30*
+     - 5.58*
      - 3.32
      - 3.72
 
@@ -380,10 +380,10 @@ rppd loads and det follows the resistor corner squared (design notes, "Detector 
 followed the load resistors"). They are on the pending list. The recovery threshold with held
 at 0.6 V misses as it does at the locked corners.
 
-The comparator rows below come from the comparator bench of ``make crossings`` on commit
-a62703a and were not rerun. The comparator's parallel bias units have since become
-multi-finger devices of the same total size (design notes, "Calibration transient over its
-budget on the merged core").
+The comparator rows below come from ``signoff sim records/crossings.toml comparator`` at
+each crossing on commit 60dafc8, whose comparator has its parallel bias units as
+multi-finger devices (design notes, "Calibration transient over its budget on the merged
+core"). Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -412,91 +412,18 @@ budget on the merged core").
      - 0.70
      - 0.79
      - 0.48
-   * - ``comparator_off_current`` (uA)
-     - at most 1
-     - 0.593
-     - 0.060
-     - 0.097
-     - 0.059
-     - 0.594
-     - 0.058
-   * - ``comparator_recovery_low`` (mV)
-     - 2 to 4
-     - 3.29
-     - 3.36
-     - 3.85
-     - 3.43
-     - 3.22
-     - 3.28
-   * - ``comparator_recovery_high`` (mV)
-     - 2 to 4
-     - 3.94
-     - 5.64*
-     - 4.77*
-     - 7.06*
-     - 3.22
-     - 4.13*
-   * - ``detector_slope`` (mV/dB)
-     - at least 25
-     - 23.6*
-     - 29.4
-     - 23.1*
-     - 30.5
-     - 27.8
-     - 30.7
-   * - ``detector_top`` (V)
-     - at most 0.6
-     - 0.421
-     - 0.683*
-     - 0.391
-     - 0.543
-     - 0.499
-     - 0.674*
-   * - ``detector_bottom`` (V)
-     - at least 0.25
-     - 0.2495*
-     - 0.452
-     - 0.220*
-     - 0.337
-     - 0.313
-     - 0.432
-   * - ``detector_droop`` (mV)
-     - at most 0.2
-     - 0.277*
-     - 0.003
-     - 0.169
-     - 0.050
-     - 0.148
-     - 0.045
-   * - ``detector_settle`` (mV)
-     - at most 0.5
-     - 0.014
-     - 0.139
-     - 0.307
-     - 0.520*
-     - 0.028
-     - 0.092
-   * - ``detector_hold_settle`` (mV)
-     - at most 0.5
-     - 0.212
-     - 0.752*
-     - 0.013
-     - 0.381
-     - 0.180
-     - 0.162
-   * - ``detector_reset_margin`` (mV)
-     - at least 0
-     - 19.0
-     - 194.3
-     - 17.9
-     - 115.4
-     - 45.6
-     - 141.6
+   * - ``comparator_hold``, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
-The comparator figures are those of the comparator whose threshold follows an rppd ratio.
-Before that change the threshold reached 4.11 mV at ff_wcs_low and the resolve row failed at
-both ff_wcs crossings (design notes, "Comparator threshold followed the resistor and
-transistor corners").
+Before the threshold was made to follow an rppd ratio, it reached 4.11 mV at ff_wcs_low and
+the resolve row failed at both ff_wcs crossings (design notes, "Comparator threshold followed
+the resistor and transistor corners").
 
 Receive-mode scans of the bank
 ------------------------------
