@@ -124,7 +124,8 @@ and runs that cover each finding in this build.
        "Bank range centred on the drawn core").
      - Row ``calibrated_code``, 1 to 14 at every corner. The calibrations outside CI on
        commit 1bf42c5 kept codes 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold).
-       The receive-mode scans over all codes are in the records.
+       On the merged extraction the trim is 75 fF a side (case 23), and the clean-clone
+       CI run of commit a860ac0 kept codes 7, 3, 3 and 12.
    * - 9
      - rx_power left out iref, because the reference current was added with the wrong
        sign.
@@ -139,7 +140,8 @@ and runs that cover each finding in this build.
      - Ls went from 0.55 to 0.8 nH and Lg from 5.8 to 5.55 nH. The drawn pair adds
        8.7 fF from each gate to ground.
      - Row s11_band on the extracted core, -10.61 dB worst at slow_hot in the calibration
-       outside CI on commit 1bf42c5.
+       outside CI on commit 1bf42c5, and -10.25 dB at slow_hot on the merged extraction,
+       with Lg at 6 nH and 10 pF DC blocks (clean-clone CI run of commit a860ac0).
    * - 11
      - A circuit fault in a drawn block never reaches a bench, because the benches
        simulate the extracted layout.
@@ -178,8 +180,9 @@ and runs that cover each finding in this build.
        transistor calibrations, took 65 minutes of wall time and 468 CPU-minutes on 8
        cores with nothing else running, as the README records. Its 24 calibration
        transients took 895 to 1036 CPU-seconds each, against 292 on the schematic. The
-       model fault reran only ``model_fit``, at 64 to 74 CPU-seconds a corner. Both
-       misses stay on the pending list as ``calibrate_cpu_budget`` and ``ci_time``.
+       model fault reran only ``model_fit``, at 64 to 74 CPU-seconds a corner. Case 16
+       brought CI to 22 minutes and 152.6 CPU-minutes (clean-clone CI run of commit
+       a860ac0), within the specification's aim of 30 minutes.
    * - 15
      - The bank switch's Q row could not serve as the drawn block's own row.
      - Core configuration cannot pass
@@ -199,7 +202,9 @@ and runs that cover each finding in this build.
        notes, "Calibration transient over its budget on the merged core"). The long block
        benches were shortened.
      - The calibrate bench's ``transient_cpu_seconds`` at every corner and the CPU-minutes
-       of the whole CI run, both in the README.
+       of the whole CI run, both in the README. In the clean-clone CI run of commit a860ac0
+       a calibration transient took 240 to 267 CPU-seconds, eight at a time, and the whole
+       run 152.6 CPU-minutes, 50 of them outside the 24 calibrations.
    * - 17
      - Bits 0 to 2 carried switches narrowed to trim the range, with an on-state Q of 4 to
        10 at slow_hot, so the gain at f_cal dipped whenever bit 0 was on and rose again at
@@ -241,7 +246,9 @@ and runs that cover each finding in this build.
      - Budgets set from measured parts, 300 CPU-seconds a merged calibration and 60
        CPU-minutes for the rest. The slices of the calibration deck in the design notes
        show where a step's cost goes.
-     - The CPU figures of the CI run in the README.
+     - The CPU figures of the CI run in the README. The run on two cores that the
+       review asks for was not made. At 152.6 CPU-minutes it would need about 76 minutes
+       of wall time on two cores if they stayed busy.
    * - 22
      - A steering step would add the steering devices' channel noise to the tank in low
        gain.

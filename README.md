@@ -20,109 +20,126 @@ with the best code.
 
 ## Results
 
-The figures below come from the `signoff run` of commit 82cae6c, made on a clean clone by
+The figures below come from the `signoff run` of commit a860ac0, made on a clean clone by
 `.ci/run` with an empty HOME (`build/signoff/navrell/spec/table.md` and `values.csv`). That
-run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0), with 47 of the 52
-specification items passed and every other one on the pending list, and all four planted
-faults caught. Every transistor figure is simulated with the three drawn blocks (pair, tail
-mirror and bank switches) from their extracted netlists, and with the detector, the
-comparator, the bank capacitors, the coils and the top level from their schematics. The
-`netlist` column of `values.csv` reads `schematic` for these figures, although the run's
-notes name only the detector, the comparator and the kit buffers as simulated without a
-layout, and each run's `cells.spice` holds the extracted pair (154 transistors, one a
-finger). The calibrate rows show the search and receive mode of the whole circuit in one
-simulation, with the logic in d_cosim. The last column says whether a figure comes from the
-transistors or from the Python model.
+run ended `SIGNOFF PASS core` and `SIGNOFF OPEN navrell` (exit 0), with every failure on the
+pending list, and all four planted faults caught. Every transistor figure is simulated with
+the three drawn blocks (pair, tail mirror and bank switches) from the project's merged
+extraction, and with the detector, the comparator, the bank capacitors, the coils and the
+top level from their schematics. The merged extraction is Magic's netlist with each
+device's parallel fingers joined into one device of the kit's multi-finger form and every
+capacitor kept (`make extract`, `layout/merge.py`). The `netlist` column of `values.csv`
+reads `schematic` for these figures, although each run's `cells.spice` holds the three
+blocks as extracted by the project. The calibrate rows show the search and receive mode of
+the whole circuit in one simulation, with the logic in d_cosim. The last column says
+whether a figure comes from the transistors or from the Python model.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| `main_typ`, tone gain after calibration | at least 15 dB | 23.44 | | | | transistors | met |
-| `main_corners`, tone gain after calibration | at least 15 dB | 23.44 | 21.99 | 23.04 | 24.26 | transistors | met |
-| `gain_2400` | at least 15 dB | 23.25 | 22.00 | 22.93 | 23.80 | transistors | met |
-| `gain_2480` | at least 15 dB | 23.50 | 21.99 | 23.14 | 24.49 | transistors | met |
-| `nf_band` | at most 5 dB | 3.61 | 4.42 | 3.14 | 2.82 | transistors | met |
-| `s11_band` | at most -8 dB | -12.47 | -10.61 | -11.19 | -13.73 | transistors | met |
-| `peak_error` | at most 120 MHz | 19 | 1 | 19 | 45 | transistors | met |
-| `peak_error_mismatch`, 16 samples at typ | at most 120 MHz | worst 19 | | | | transistors | met |
-| `stability`, mu of Sdd | at least 1 | 1.0193 | 1.0222 | 1.0135 | 1.0149 | transistors | met |
-| `rx_power` | at most 10 mW | 3.62 | | | | transistors | met |
-| `model_gain`, model against transistors at 2.44 GHz | at most 1 dB | 0.039 | 0.043 | 0.058 | 0.062 | model and transistors | met |
-| `nf_typ` (stretch) | at most 3.5 dB | 3.61 | | | | transistors | missed |
-| `iip3_typ` (stretch) | at least -10 dBm | -5.85 | | | | model | met |
-| `logic_bench`, failures | 0 | 0 | | | | logic simulation | met |
-| `logic_reset`, unknown outputs | 0 | 0 | | | | logic simulation | met |
-| `flow_route`, router violations | 0 | 0 | | | | routed logic | met |
-| `flow_setup`, `flow_hold`, slow and fast, 5% derate | at least 0 ns | 14.74, 0.15 | | | | routed logic | met |
+| `main_typ`, tone gain after calibration | at least 15 dB | 23.67 |  |  |  | transistors | met |
+| `main_corners`, tone gain after calibration | at least 15 dB | 23.67 | 22.35 | 23.21 | 24.79 | transistors | met |
+| `gain_2400` | at least 15 dB | 23.53 | 22.34 | 23.09 | 24.45 | transistors | met |
+| `gain_2480` | at least 15 dB | 23.73 | 22.37 | 23.33 | 24.92 | transistors | met |
+| `nf_band` | at most 5 dB | 3.45 | 4.23 | 3.04 | 2.69 | transistors | met |
+| `s11_band` | at most -8 dB | -12.55 | -10.25 | -10.80 | -15.84 | transistors | met |
+| `peak_error` | at most 120 MHz | 16 | 6 | 22 | 30 | transistors | met |
+| `peak_error_mismatch`, 16 samples at typ | at most 120 MHz | worst 17 | | | | transistors | met |
+| `stability`, mu of Sdd | at least 1 | 1.0085 | 1.0104 | 1.0049 | 1.0055 | transistors | met |
+| `rx_power` | at most 10 mW | 3.79 |  |  |  | transistors | met |
+| `model_gain`, model against transistors at 2.44 GHz | at most 1 dB | 0.014 | 0.064 | 0.076 | 0.069 | model and transistors | met |
+| `nf_typ` (stretch) | at most 3.5 dB | 3.45 |  |  |  | transistors | met |
+| `iip3_typ` (stretch) | at least -10 dBm | -6.42 |  |  |  | model | met |
+| `logic_bench`, failures | 0 | 0 |  |  |  | logic simulation | met |
+| `logic_reset`, unknown outputs | 0 | 0 |  |  |  | logic simulation | met |
+| `flow_route`, router violations | 0 | 0 |  |  |  | routed logic | met |
+| `flow_setup`, `flow_hold`, slow and fast, 5% derate | at least 0 ns | 5.33, 0.16 | | | | routed logic | met |
 
-The calibrated codes were 8 (typ), 4 (slow_hot and slow_cold) and 12 (fast_cold), inside
-the project's row of 1 to 14, and the model kept the same code at every corner. Its own
-peak error was 21, 4, 22 and 47 MHz, and its gain at the band edges at least 21.95 dB. One
-calibration transient took 895 to 1036 CPU-seconds in that run, where 24 of them share the
-cores eight at a time, against 292 on the schematic and the plan's budget of 3.5
-CPU-minutes. The whole `.ci/run` took 65 minutes of wall time and 468 CPU-minutes on 8
-cores, with nothing else running, against the aim of 30 minutes. Both misses are on the
-pending list. `doc/datasheet.rst` has every row, the curves and the model's figures.
+The calibrated codes were 7 (typ), 3 (slow_hot and slow_cold) and 12 (fast_cold), inside the
+project's row of 1 to 14, and every mismatch sample at typ kept code 7. The model kept codes
+8, 3, 4 and 12, with its own peak error at most 31 MHz. The same calibration on Magic's
+per-finger netlist, outside CI, keeps codes 4, 0, 0 and 9 with every figure of the
+specification met, since each finger there carries the whole gate fringe that the kit's
+model divides by the finger count (`make per-finger`, `doc/records.rst`).
+
+## Verification cost
+
+| Item | Budget of the plan | This run |
+|---|---|---|
+| One calibration transient, eight at a time | at most 300 CPU-seconds at every corner | 240 to 261 in the calibrate bench (typ 240, slow_hot 249, slow_cold 252, fast_cold 249, mismatch samples up to 261), 257 to 267 in the model bench |
+| The 24 calibrations with their receive-mode analyses | | 103 CPU-minutes |
+| Everything else in CI | at most 60 CPU-minutes | 50 CPU-minutes |
+| CI in all | at most 200 CPU-minutes | 152.6 CPU-minutes, 22 minutes of wall time on 8 cores, run alone |
+
+`.ci/run` prints its own CPU time on its last lines. The calibrations ran eight at a time on
+8 cores. The cost fell from 468 CPU-minutes in the clean-clone CI run of commit 82cae6c
+through the merged extraction, a search of four clocks a code in place of five, the
+comparator's parallel bias units written as multi-finger devices, and shorter block benches
+(design notes, "Calibration transient over its budget on the merged core").
 
 The project's own rows hold the block budgets of the plan. Worst figure over the corners
 where each row applies:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `calibrated_code` | 1 to 14 | 4, 12 | slow_hot, fast_cold | met |
-| `headroom_tail`, `headroom_m1`, `headroom_m3` | 50, 100, 100 mV | 56.4, 116.3, 471.3 | slow_cold | met |
-| `tail_saturated` | at least 0 mV | 11.0 | slow_hot | met |
-| `stability_cm`, mu of Scc | at least 1 | 1.0174 | slow_cold | met |
-| `bank_step` | at most 30 MHz | 29.51 | fast_cold | met |
-| `bank_top`, `bank_bottom` | 2.61 GHz, 2.27 GHz | 2.6108, 2.2694 | typ | met |
-| `bank_off_ratio` | at most 0.10 | 0.1234 | fast_cold | pending |
-| `bank_switch_q` | at least 30 | 3.83 | slow_hot | pending |
+| `calibrated_code` | 1 to 14 | 3, 12 | slow_hot and slow_cold, fast_cold | met |
+| `gain_profile`, reversals of the gain at f_cal against code | at most 0 | 0 | every corner | met |
+| `headroom_tail`, `headroom_m1`, `headroom_m3` | 50, 100, 100 mV | 62.0, 110.1, 471.4 | slow_cold | met |
+| `tail_saturated` | at least 0 mV | 41.4 | slow_hot | met |
+| `stability_cm`, mu of Scc | at least 1 | 1.0086 | slow_cold | met |
+| `bank_step` | at most 30 MHz | 29.10 | fast_cold | met |
+| `bank_top`, `bank_bottom` | 2.61 GHz, 2.27 GHz | 2.6120, 2.2683 | typ | met |
+| `bank_off_ratio` | at most 0.10 | 0.173 | fast_cold | pending |
+| `bank_switch_q` | at least 30 | 18.2 | slow_hot | pending |
 | `comparator_threshold` | 2 to 4 mV | 3.32 | slow_cold | met |
 | `comparator_resolve` | at most 8 ns | 1.38 | slow_cold | met |
-| `comparator_offset`, `comparator_offset_high` | sigma at most 0.7 mV | 0.629, 0.646 | typ, 30 samples | met |
-| `comparator_recovery_low` | 2 to 4 mV | 3.82 | slow_hot | met |
-| `comparator_recovery_high` | 2 to 4 mV | 5.03 | fast_cold | pending |
-| `detector_slope` | at least 25 mV/dB | 25.2 | slow_cold | met |
-| `detector_slope_typ` | at least 30 mV/dB | 32.6 | typ | met |
-| `detector_settle` | at most 0.5 mV | 0.29 | slow_cold | met |
-| `detector_hold_settle` | at most 0.5 mV | 3.08 | slow_cold | pending |
-| `detector_droop` | at most 0.2 mV | 0.12 | slow_hot | met |
+| `comparator_offset`, `comparator_offset_high` | sigma at most 0.7 mV | 0.643, 0.561 | typ, 30 samples | met |
+| `comparator_recovery_low` | 2 to 4 mV | 3.63 | slow_hot | met |
+| `comparator_recovery_high` | 2 to 4 mV | 4.18 | typ | pending |
+| `detector_slope` | at least 25 mV/dB | 25.15 | slow_cold | met |
+| `detector_slope_typ` | at least 30 mV/dB | 32.10 | typ | met |
+| `detector_settle` | at most 0.5 mV | 0.053 | slow_cold | met |
+| `detector_hold_settle` | at most 0.5 mV | 1.30 | slow_cold | pending |
+| `detector_droop` | at most 0.2 mV | 0.138 | slow_hot | met |
 | `detector_input_load`, `detector_load_shift` | 25 fF, 2 fF | 9.87, 0.56 | slow_cold | met |
-| `detector_threshold`, real detector into the comparator | 2.2 to 3.8 mV | 1.93 | typ | pending |
+| `detector_threshold`, real detector into the comparator | 2.2 to 3.8 mV | 3.03 | typ | met |
 
 `signoff/pending` gives the reason for every pending row. The comparator, detector,
 stability and calibrate benches are described in `doc/design_review.rst`, each design
 failure met so far is in `doc/design_notes.rst`, and the runs outside CI (corner
-crossings, mismatch at slow_cold, supply-ramp start-up, receive-mode scans of the bank) are
-in `doc/records.rst`.
+crossings, the per-finger calibration, mismatch at slow_cold, supply-ramp start-up,
+receive-mode scans of the bank) are in `doc/records.rst`.
 
 ## Drawn core
 
 The cascode pair, the tail mirror and the bank switches are drawn by `layout/core.py` from
 the kit's PCells, with the wires as plain rectangles. The pair is mirror-symmetric with each
-cascode stacked on its input device, the tail's 60 fingers sit around the reference on one
-centroid with a dummy at each end, and the four bank switches stand in a row, each between
-its own `ap` and `an` nodes.
+cascode stacked on its input device. The tail's 60 fingers sit around the reference on one
+centroid with a dummy at each end, beside the triode replica that sets the tail's drain
+level and the pMOS mirror of the replica current. The four bank switches stand in a row,
+each between its own `ap` and `an` nodes, with bit k's switch made of 2^k equal fingers.
 
 ![Drawn core: lna_pair, tail_mirror and bank_switch](doc/core_layout.png)
 
-`signoff/core.toml` checks the three cells with the kit's DRC, LVS and extraction with
-capacitance, and holds one row on each block alone. In the clean-clone CI run of commit
-82cae6c every cell was clean in DRC and matched in LVS, every row was met and the layout
-fault was caught (last line `SIGNOFF PASS core`). The DRC run leaves out the antenna rules, and the density rules,
-because no cell is marked for them. Areas are 2233.9 um2 (pair), 4765.6 um2 (tail mirror)
-and 394.8 um2 (switches).
+`signoff/core.toml` checks the three cells with the kit's DRC, LVS and Magic's extraction
+with capacitance, and holds one row on each block alone. In the clean-clone CI run of commit
+a860ac0 every cell was clean in DRC and matched in LVS, every row was met and the layout
+fault was caught (last line `SIGNOFF PASS core`). The DRC run leaves out the antenna rules,
+and the density rules, because no cell is marked for them. Areas are 2233.9 um2 (pair),
+4933.4 um2 (tail mirror) and 376.1 um2 (switches).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | `pair_gm`, pair transconductance at 2.44 GHz | at least 16 mS | 18.05 | 17.14 | 20.28 | 19.37 |
 | `tail_mirror_current`, tail held at 0.247 V | 2.4 to 3.6 mA | 2.708 | 2.678 | 2.606 | 2.729 |
-| `bank_switch_ron3`, bit 3 on-resistance | at most 40 ohm | 28.6 | 39.5 | 33.1 | 23.0 |
-| `tie_distance`, own LU.b measurement | at most 20 um | 12.0 | | | |
+| `bank_switch_ron3`, bit 3 on-resistance | at most 40 ohm | 28.1 | 39.1 | 33.0 | 22.5 |
+| `tie_distance`, own LU.b measurement | at most 20 um | 7.9 | | | |
 | `wide_metal_spacing`, own measurement | 0 places | 0 | | | |
 
-Every bench of `signoff/navrell.toml` simulates these three blocks from their extracted
-netlists. The detector, the comparator, the bank capacitors, the coils and the top level
-stay schematic, with the estimated wire loads between the blocks in `navrell.sp`.
+Every bench of `signoff/navrell.toml` simulates these three blocks from the merged
+extraction of `make extract`, which signoff accepts through each cell's `extracted` key
+after matching it to the schematic. The core's own rows above use Magic's netlists. The
+detector, the comparator, the bank capacitors, the coils and the top level stay schematic,
+with the estimated wire loads between the blocks in `navrell.sp`.
 
 ## Getting started
 
