@@ -620,7 +620,11 @@ The threshold bench of the detector and comparator stepped det through 24 codes,
 beat rises at the sixth at typ. A counter on beat now stops the run once beat has been high
 for about six codes, and the bench reads every code up to the stop. The run at typ took
 179 CPU-seconds against 418, with the same threshold (1.9277 mV) and no reversals (commit
-eb516bc).
+eb516bc). At the crossings that counter stopped every run at once, because beat sat high at the
+operating point and the counter's capacitor took its whole current from the start. It now
+counts only after the preset clock, and a low beat a few hundred nV below zero no longer
+counts as a failed measure (commit 395c666, detector_threshold at ss_cold_high and
+typ by ``signoff sim``, outside CI).
 
 The detector slope bench could not be halved. Its rows need 1.96 us of tone, since the
 droop row holds held for 1.4 us after a code sequence of 0.56 us, and each 16 ps step took

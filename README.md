@@ -224,7 +224,7 @@ raises `done`, 65 clocks (1.30 us) after the first clock.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and the top level `navrell.sp` |
-| `layout/` | The drawing script of the core (`core.py`), the own rule measurements (`rules.py`) and the layout picture (`plot.py`) |
+| `layout/` | The drawing script of the core (`core.py`), the finger merge of its extraction (`merge.py`), the own rule measurements (`rules.py`) and the layout picture (`plot.py`) |
 | `records/` | Configurations of the runs outside CI, whose results are in `doc/records.rst` |
 | `rtl/` | The search logic |
 | `benches/` | ngspice decks, the command benches, and the search logic's testbenches under `benches/logic/` |
