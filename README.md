@@ -70,6 +70,10 @@ model divides by the finger count (`make per-finger`, `doc/records.rst`).
 | Everything else in CI | at most 60 CPU-minutes | 50 CPU-minutes |
 | CI in all | at most 200 CPU-minutes | 152.6 CPU-minutes, 22 minutes of wall time on 8 cores, run alone |
 
+A second clean-clone run, of commit 1f2cd43, which changes only documents after a860ac0,
+took 156.9 CPU-minutes and 23 minutes of wall time, with calibration transients of 233 to
+287 CPU-seconds (106 CPU-minutes in the 24 calibrations). The same transient moves by up to a
+fifth between runs with the load on the machine, so the margin to 300 is small.
 `.ci/run` prints its own CPU time on its last lines. The calibrations ran eight at a time on
 8 cores. The cost fell from 468 CPU-minutes in the clean-clone CI run of commit 82cae6c
 through the merged extraction, a search of four clocks a code in place of five, the
