@@ -678,3 +678,24 @@ The hold settling still misses its 0.5 mV at both slow corners, though it fell f
 1.29 mV at slow_cold. The search threshold from the real detector at typ went from 2.20 to
 3.03 mV, inside its 2.2 to 3.8 mV, because det now recovers from the charge it shares with
 C_hold in the code-0 hold before the next strobe.
+
+Recovery bench stopped at slow_cold
+-----------------------------------
+
+With the four-clock timing the comparator recovery bench stopped at slow_cold with a time
+step too small at node vbn, at a strobe 1.72 us into its first pass (clean-clone CI run of
+commit 4d8a244's successor 7cd2797 on a clean clone, which ended in an error). A step
+ceiling of 0.5 ns in place of 1 ns runs through at all four corners, with the recovery
+thresholds within 0.1 mV of the runs that did finish (comparator_recovery by hand runs of
+the CI decks, then the clean-clone CI run of commit a860ac0).
+
+Start-up slower with the larger DC blocks
+-----------------------------------------
+
+The supply-ramp record at slow_cold found the tail settled within 1 mV 512 ns after the
+ramp, against 414 ns before and the record's 500 ns (make startup on commit 4d8a244). The
+tail's level follows the input gates, and their bias charges through the 10 kohm feeds of
+the drawn pair into the DC blocks, which grew from 5.4 to 10 pF to bring the calibrated
+peak down on the merged extraction. Smaller feeds would add noise at the gates and change
+the drawn pair, so the README now asks for 600 ns between the supplies settling and the
+release of rst_n, and the record's miss is on the pending list.
