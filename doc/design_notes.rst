@@ -684,7 +684,7 @@ Recovery bench stopped at slow_cold
 
 With the four-clock timing the comparator recovery bench stopped at slow_cold with a time
 step too small at node vbn, at a strobe 1.72 us into its first pass (clean-clone CI run of
-commit 4d8a244's successor 7cd2797 on a clean clone, which ended in an error). A step
+commit 7cd2797, which ended in that error). A step
 ceiling of 0.5 ns in place of 1 ns runs through at all four corners, with the recovery
 thresholds within 0.1 mV of the runs that did finish (comparator_recovery by hand runs of
 the CI decks, then the clean-clone CI run of commit a860ac0).
