@@ -593,8 +593,9 @@ last at each time and still refuses a time axis that runs backwards or holds few
 times. The tone measurement, the calibrate bench's windows of det and held, the model
 fit's comparator read, the start-up bench and the datasheet curves read their transients
 through it. In the known-answer test a 0.1 V tone whose time repeats at twelve places, over
-10 to 65 rows each, reads within 0.3%, where keeping the first row of each time reads 2.4%
-low and interpolating across the repeats reads 0.8% low.
+10 to 65 rows each (written by ``tests/cases/make_tone_cases.py``), reads 0.12% low, where
+keeping the first row of each time reads 0.7% low and interpolating across the repeats reads
+0.5% low.
 
 Block benches over their share of the CI budget
 -----------------------------------------------

@@ -156,12 +156,12 @@ def test_repeated_times_keep_the_last_row():
 
 
 def test_tone_with_repeated_times_has_its_amplitude():
-    print("reading a 0.1 V tone whose time repeats at twelve places, over 10 to 65 rows each")
+    print("reading a 0.1 V tone whose time repeats at twelve places, over 10 to 65 rows each (tests/cases/make_tone_cases.py)")
     table = measure.read_table(CASES / "tone_repeated_times.txt", ["v(outp)", "v(inp)"], min_rows=100)
     time_axis = measure.column(table, "time")
     assert len(time_axis) - len(np.unique(time_axis)) == 438
     output = measure.tone_component(time_axis, measure.column(table, "v(outp)"), 2.44e9, 20)
-    # Keeping the first row of each time reads 2.4% low, and interpolating across them 0.8% low
+    # Keeping the first row of each time reads 0.7% low, and interpolating across them 0.5% low
     assert abs(output) == pytest.approx(0.1, rel=3e-3)
     assert np.angle(output) == pytest.approx(0.3 - math.pi / 2, abs=0.01)
     gain = measure.tone_gain_db(time_axis, measure.column(table, "v(outp)"), measure.column(table, "v(inp)"), 2.44e9)
