@@ -91,7 +91,7 @@ def main():
     def column(name):
         return series[name]
 
-    # bias settling within 1 mV, and the supply current within 1%, before the release
+    # distance from the levels at the release
     settles = {}
     for name in BIAS_NODES:
         grid, level = tone_average(time_axis, column(name), f_cal)
@@ -100,7 +100,7 @@ def main():
     window = (grid >= RAMP + WAIT - 20e-9) & (grid <= RAMP + WAIT)
     settles["i(vsup)"] = settle_time(grid, supply, RAMP, RAMP + WAIT, 0.01 * float(np.mean(supply[window])))
     for name, value in settles.items():
-        progress(f"{name} settles {value * 1e9:.1f} ns after the ramp")
+        progress(f"{name} stays near its level at the release from {value * 1e9:.1f} ns after the ramp")
 
     # search after the release
     code = chosen_code(table, vdd)

@@ -24,7 +24,9 @@ Magic's netlist with each device's parallel fingers joined into one device of th
 multi-finger form, every extracted capacitor kept. On Magic's own netlist, one transistor a
 finger, each finger carries the whole gate fringe that the kit's model divides by the
 finger count, and the same calibration keeps codes 4, 0, 0 and 9 at the four corners with
-every figure of the specification met (records, ``make per-finger``).
+every binding row that the record holds met (gain at both band edges, noise figure, S11
+and peak error), while the stretch noise figure at typ misses (records, ``make
+per-finger``).
 
 Operating conditions
 --------------------
@@ -100,8 +102,10 @@ Calibration
 The search runs once, when ``rst_n`` rises. Release ``rst_n`` only after ``vdd``,
 ``iref``, ``clk`` and the tone have all settled, and at least 600 ns after ``vdd`` and
 ``iref`` reach their final values. In the supply-ramp run at slow_cold (1 us ramp, commit
-4d8a244, in the records) the tail settled within 1 mV 512 ns after the ramp, and the search
-released 600 ns after it kept the code of the run without the ramp. With
+4d8a244, in the records) the search released 600 ns after the ramp kept the code of the run
+without the ramp. Note that the bias is still settling at that release, because the gate
+bias charges the DC blocks from zero through the 10 kohm feeds, and after a faster ramp of
+``vdd`` and ``iref`` it is further from its settled level when ``rst_n`` rises. With
 no tone every code gives the same level, the search keeps code 0, and the tank sits at
 2.61 GHz or above, outside the band.
 

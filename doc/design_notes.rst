@@ -693,10 +693,12 @@ the CI decks, then the clean-clone CI run of commit a860ac0).
 Start-up slower with the larger DC blocks
 -----------------------------------------
 
-The supply-ramp record at slow_cold found the tail settled within 1 mV 512 ns after the
-ramp, against 414 ns before and the record's 500 ns (make startup on commit 4d8a244). The
-tail's level follows the input gates, and their bias charges through the 10 kohm feeds of
-the drawn pair into the DC blocks, which grew from 5.4 to 10 pF to bring the calibrated
-peak down on the merged extraction. Smaller feeds would add noise at the gates and change
-the drawn pair, so the README now asks for 600 ns between the supplies settling and the
-release of rst_n, and the record's miss is on the pending list.
+In the supply-ramp record at slow_cold the bias is still settling when rst_n is released
+600 ns after the ramp (make startup on commit 4d8a244). The tail's level follows the input
+gates, and their bias charges the DC blocks from zero through the 10 kohm feeds of the drawn
+pair. The blocks grew from 5.4 to 10 pF to bring the calibrated peak down on the merged
+extraction, and after a faster ramp of vdd and iref the bias is further from its settled
+level at the release. Smaller feeds would add noise at the gates and change the drawn pair.
+The search released 600 ns after the ramp kept the code of the run without the ramp, so the
+README asks for 600 ns between the supplies settling and the release of rst_n, and the
+record's row is on the pending list.

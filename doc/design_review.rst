@@ -111,9 +111,10 @@ and runs that cover each finding in this build.
        least 600 ns after vdd and iref reach their final values. No start input was
        added.
      - The README's Calibration section, from the supply-ramp start-up run in the
-       records (tail settled 512 ns after the ramp at slow_cold, against the 500 ns that
-       the record's row asks, which is on the pending list). No bench runs the search
-       without the tone.
+       records, where the search released 600 ns after the ramp at slow_cold kept the
+       code of the run without the ramp. The bias is still settling at that release, so
+       the record's row is on the pending list. No bench runs the search without the
+       tone.
    * - 8
      - The bank range sat off centre. slow_hot and slow_cold calibrated to code 0, the
        top of the range, and extraction moves every corner further down.

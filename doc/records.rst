@@ -460,7 +460,9 @@ finger, from ``records/per_finger.toml``. Each finger there carries the whole ga
 that the kit's model divides by the finger count, about 45 fF more on each tank side and
 about 80 fF more at M1's gate. The tank then sits lower, so the search keeps lower codes,
 and code 0 at both slow corners, which misses the project's row of 1 to 14 (commit 4d8a244).
-Every figure of the specification is still met.
+Every binding row of the specification that this record holds is still met (gain at both
+band edges, noise figure, S11 and peak error). The stretch row for the noise figure at
+typical misses on this netlist, with 3.77 dB against 3.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -515,16 +517,18 @@ Supply-ramp start-up
 --------------------
 
 ``make startup`` ramps vdd and iref from zero over 1 us at slow_cold, with the tone and the
-clock running, and releases rst_n 600 ns after the ramp ends. Averaged over ten tone
-periods, vbn settled within 1 mV 22 ns after the ramp, vg 336 ns after it and the tail 512 ns
-after it, and the supply current settled within 1% after 183 ns. The search then kept code
-3, the code of the calibration without the ramp, with 23.23 dB of tone gain (commit
-4d8a244). The tail misses the record's 500 ns, which is on the pending list. Its level
-follows the input gates, whose bias charges through the 10 kohm feeds into the DC blocks,
-and those grew from 5.4 to 10 pF with the refit of the input on the merged extraction. On
-commit 5508fe7, with 5.4 pF blocks and the rppd that then set the tail's level, the tail had
-settled 414 ns after the ramp. The README asks you to release rst_n at least 600 ns after
-the supplies settle.
+clock running, and releases rst_n 600 ns after the ramp ends. The search then kept code 3,
+the code of the calibration without the ramp, with 23.23 dB of tone gain (commit 4d8a244).
+
+The bias is still settling at that release. The bench compares each node with its own
+level at the release, and in this run the tail still moved by more than 1 mV within the
+last 100 ns before it. A node that drifts slowly at the release reads as settled there, so
+the bench's figure is not a settling time and none is quoted here. The tail's level follows
+the input gates, whose bias charges the DC blocks from zero through the 10 kohm feeds, and
+those blocks grew from 5.4 to 10 pF with the refit of the input on the merged extraction.
+After a faster ramp of vdd and iref the bias is further from its settled level at the
+release. The row ``startup_bias_settled`` stays on the pending list, and the README asks
+you to release rst_n at least 600 ns after the supplies settle.
 
 Model over mismatch, band and temperature
 -----------------------------------------

@@ -57,9 +57,11 @@ whether a figure comes from the transistors or from the Python model.
 The calibrated codes were 7 (typ), 3 (slow_hot and slow_cold) and 12 (fast_cold), inside the
 project's row of 1 to 14, and every mismatch sample at typ kept code 7. The model kept codes
 8, 3, 4 and 12, with its own peak error at most 31 MHz. The same calibration on Magic's
-per-finger netlist, outside CI, keeps codes 4, 0, 0 and 9 with every figure of the
-specification met, since each finger there carries the whole gate fringe that the kit's
-model divides by the finger count (`make per-finger`, `doc/records.rst`).
+per-finger netlist, outside CI, keeps codes 4, 0, 0 and 9, since each finger there
+carries the whole gate fringe that the kit's model divides by the finger count. Every
+binding row that this record holds is met there (gain at both band edges, noise figure,
+S11 and peak error at the four corners), while the stretch noise figure at typ misses
+(3.77 dB against 3.5 dB) (`make per-finger` on commit 4d8a244, `doc/records.rst`).
 
 ## Verification cost
 
@@ -202,11 +204,13 @@ Its outputs reach the IP through kit buffers (sg13g2_buf_1).
 
 The search starts once, when `rst_n` rises. You must release `rst_n` only after vdd,
 `iref`, `clk` and the 2.44 GHz tone have all settled, and at least 600 ns after vdd and
-`iref` reach their final values, so that the bias has settled. In the supply-ramp run at
-slow_cold (1 us ramp, commit 4d8a244, `doc/records.rst`) the tail settled within 1 mV
-512 ns after the ramp, and the search, released 600 ns after it, kept the same code as
-without the ramp. With no tone every code gives the same detector level, the search
-keeps code 0, and the tank then sits at 2.61 GHz or above, far outside the band.
+`iref` reach their final values. In the supply-ramp run at slow_cold (1 us ramp, commit
+4d8a244, `doc/records.rst`) the search, released 600 ns after the ramp, kept the same code
+as without the ramp. Note that the bias is still settling at that release, because the
+gate bias charges the DC blocks from zero through the 10 kohm feeds, and after a faster
+ramp of vdd and `iref` it is further from its settled level when `rst_n` rises. With no
+tone every code gives the same detector level, the search keeps code 0, and the tank then
+sits at 2.61 GHz or above, far outside the band.
 
 The search first spends one clock with `sense_en`, `det_rst` and `hold` high, which
 sets both detector capacitors to the reset level. It then spends four clocks of 20 ns
