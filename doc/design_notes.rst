@@ -690,8 +690,8 @@ ceiling of 0.5 ns in place of 1 ns runs through at all four corners, with the re
 thresholds within 0.1 mV of the runs that did finish (comparator_recovery by hand runs of
 the CI decks, then the clean-clone CI run of commit a860ac0).
 
-Start-up slower with the larger DC blocks
------------------------------------------
+Bias still settling at the release of rst_n
+--------------------------------------------
 
 In the supply-ramp record at slow_cold the bias is still settling when rst_n is released
 600 ns after the ramp (make startup on commit 4d8a244). The tail's level follows the input
